@@ -1,0 +1,38 @@
+# SHIRA: 1.5-bit front-end stage of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2.
+#   make sim                         the main job: residue bench at typical, 13 points printed
+#   make test                        CI's test command: unit tests, then signoff run on every config
+#   make bench B=NAME CORNER=typical one bench at one corner (add SAMPLES=4 for mismatch draws)
+SHELL := /bin/bash
+PYTHON ?= python3
+B ?= residue
+CORNER ?= typical
+SAMPLES ?=
+CONFIGS := $(wildcard signoff/*.toml)
+RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim test unit stim bench signoff pending clean
+
+sim:
+	signoff sim signoff/shira.toml residue --corner typical
+	@vdd=$$(awk '/^.param vdd=/{sub(/.*=/,"");print;exit}' build/signoff/shira.sim.residue/spec/residue/typical/run.sp); \
+	$(PYTHON) benches/post/table.py build/signoff/shira.sim.residue/spec/residue/typical $$vdd
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+stim:
+	$(PYTHON) benches/stim/gen_stim.py
+
+bench:
+	signoff sim signoff/shira.toml $(B) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),)
+
+signoff:
+	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

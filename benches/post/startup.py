@@ -1,0 +1,22 @@
+"""Post script of bench startup: cycles from the supply ramp until every later conversion has the
+ideal decision and a residue within 1 mV, from the deck's sample lines in $SIGNOFF_DIR/run.log."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import shira_meas as sm  # noqa: E402
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise sm.MeasError("SIGNOFF_DIR is not set")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise sm.MeasError("SIGNOFF_VDD is not set")
+    samples = sm.parse_samples(sm.read_log(os.path.join(run_dir, "run.log")))
+    print("cycles = %d" % sm.startup_cycles(samples, vdd))
+
+
+if __name__ == "__main__":
+    sm.main_guard(main)

@@ -1,0 +1,89 @@
+* SHIRA residue bench: the whole stage on transistors, loaded by the next stage's sampling network
+* (shira_load), converts a 13-point DC sweep across full scale at 20 MS/s. Each measured conversion
+* is preceded by one at the opposite end of full scale (the worst step), and two over-range points
+* (+-0.6 V) are each followed by a mid-scale one (overload recovery). Sequence: benches/stim; the
+* supplies ramp up in the first 5 ns (a solved operating point at slow is not to be had) and the
+* first two conversions are warm-up.
+* Prints per conversion `SAMPLE cyc k vin dhi dlo vres` (read 0.1 ns before the load's top plates
+* open at p2e's fall), power_mw (vdd alone, over the 26 sweep conversions) and stress_v; the post
+* script benches/post/residue.py gives error_mv, missed_points and overload_error_mv.
+.include $ROOT/benches/stage_fixture.sp
+.include $ROOT/benches/stim/residue_stim.sp
+.option method=gear reltol=1e-4
+.csparam vdd = {vdd}
+.param sup0 = 0 t_ramp = 5n
+
+.save vsp vsn voutp voutn dhi dlo i(Vdd) vinp vinn xdut.bsp xdut.bfp xdut.bsn xdut.bfn xdut.q1 xdut.q1b
++ xdut.xswsp.g xdut.xswsp.tb xdut.xswsp.bb xdut.xswsp.p xdut.xswsp.x xdut.xswfp.g xdut.xswfp.tb xdut.xswfp.bb xdut.xswfp.p xdut.xswfp.x xdut.xswsn.g xdut.xswsn.tb xdut.xswsn.bb xdut.xswsn.p xdut.xswsn.x xdut.xswfn.g xdut.xswfn.tb xdut.xswfn.bb xdut.xswfn.p xdut.xswfn.x
+.control
+set num_threads=1
+tran 0.1n 1600n 0 0.5n
+let vind = v(vsp) - v(vsn)
+let vres = v(voutp) - v(voutn)
+let k = 0
+while k < 32
+  let ts = k*50n + 23.4n
+  let tr = k*50n + 48.4n
+  meas tran vin_k find vind at=$&ts
+  meas tran dhi_k find v(dhi) at=$&tr
+  meas tran dlo_k find v(dlo) at=$&tr
+  meas tran vres_k find vres at=$&tr
+  echo "SAMPLE cyc $&k $&vin_k $&dhi_k $&dlo_k $&vres_k"
+  let k = k + 1
+end
+meas tran ivdd avg i(Vdd) from=100n to=1400n
+let power_mw = -ivdd*vdd*1e3
+print power_mw
+* stress_v: the largest |Vgs|, |Vgd| or |Vds| of any device of the four bootstrapped input switches
+* over the whole run, over-range conversions included (device terminals as in cells/shira_bootsw.spice)
+let stress_v = 0
+foreach sw xswsp xswfp xswsn xswfn
+  let g = v(xdut.{$sw}.g)
+  let tb = v(xdut.{$sw}.tb)
+  let bb = v(xdut.{$sw}.bb)
+  let p = v(xdut.{$sw}.p)
+  let x = v(xdut.{$sw}.x)
+  let ck = v(xdut.q1)
+  let ckb = v(xdut.q1b)
+  let vd = v(vdd)
+  let sm = vecmax(abs(g-bb))
+  let sm = max(sm, vecmax(abs(ckb-bb)))
+  let sm = max(sm, vecmax(abs(ckb)))
+  let sm = max(sm, vecmax(abs(bb)))
+  let sm = max(sm, vecmax(abs(g-vd)))
+  let sm = max(sm, vecmax(abs(g-tb)))
+  let sm = max(sm, vecmax(abs(vd-tb)))
+  let sm = max(sm, vecmax(abs(p-g)))
+  let sm = max(sm, vecmax(abs(p-tb)))
+  let sm = max(sm, vecmax(abs(ck-p)))
+  let sm = max(sm, vecmax(abs(ck-vd)))
+  let sm = max(sm, vecmax(abs(p-vd)))
+  let sm = max(sm, vecmax(abs(ck-bb)))
+  let sm = max(sm, vecmax(abs(p-bb)))
+  let sm = max(sm, vecmax(abs(vd-x)))
+  let sm = max(sm, vecmax(abs(g-x)))
+  let sm = max(sm, vecmax(abs(ckb-x)))
+  let sm = max(sm, vecmax(abs(x-bb)))
+  let stress_v = max(stress_v, sm)
+end
+* the terminals on the input and capacitor nets: main switch (in, g, out) and XM9 (in, g, bb)
+let sm = vecmax(abs(v(xdut.xswsp.g)-v(vinp)))
+let sm = max(sm, vecmax(abs(v(xdut.xswsp.g)-v(xdut.bsp))))
+let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.bsp))))
+let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.xswsp.bb))))
+let sm = max(sm, vecmax(abs(v(xdut.xswfp.g)-v(vinp))))
+let sm = max(sm, vecmax(abs(v(xdut.xswfp.g)-v(xdut.bfp))))
+let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.bfp))))
+let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.xswfp.bb))))
+let sm = max(sm, vecmax(abs(v(xdut.xswsn.g)-v(vinn))))
+let sm = max(sm, vecmax(abs(v(xdut.xswsn.g)-v(xdut.bsn))))
+let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.bsn))))
+let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.xswsn.bb))))
+let sm = max(sm, vecmax(abs(v(xdut.xswfn.g)-v(vinn))))
+let sm = max(sm, vecmax(abs(v(xdut.xswfn.g)-v(xdut.bfn))))
+let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.bfn))))
+let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.xswfn.bb))))
+let stress_v = max(stress_v, sm)
+print stress_v
+.endc
+.end

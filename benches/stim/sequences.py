@@ -1,0 +1,30 @@
+"""Input sequences of the SHIRA benches, one value a 50 ns conversion (differential volts).
+
+The residue bench's PWL (benches/stim/residue_stim.sp) is generated from RESIDUE by gen_stim.py, and
+its post script labels each conversion from the same list, so the two can't drift apart unnoticed
+(the post script also checks each printed input against the list)."""
+
+T_NS = 50.0        # conversion period at 20 MS/s
+STEP_NS = 30.0     # the input moves in the amplify phase, after the sampling instant (23.5 ns)
+RAMP_NS = 1.0      # input edge
+FULL = 0.5         # full scale, differential volts
+OVER = 0.6         # over-range input (20 % beyond full scale)
+
+SWEEP = [(-6 + i) / 12.0 for i in range(13)]   # 13 points from -0.5 to +0.5 V
+
+
+def residue_sequence():
+    """[(kind, vin)]: two warm-up conversions (the first holds the 5 ns supply ramp), then each sweep point preceded by one at the opposite
+    end of full scale (the worst step), then an over-range point followed by a mid-scale one, in
+    both directions."""
+    seq = [("warm", 0.0), ("warm", 0.0)]
+    for v in SWEEP:
+        seq.append(("pre", -FULL if v >= 0 else FULL))
+        seq.append(("point", v))
+    for v in (OVER, -OVER):
+        seq.append(("over", v))
+        seq.append(("after", 0.0))
+    return seq
+
+
+RESIDUE = residue_sequence()
