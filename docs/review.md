@@ -11,7 +11,7 @@ yet or not met, and says why.
 |---|---|---|---|---|
 | R1 | one switch per side for Cs and Cf pins the output to the reference | four `shira_bootsw` in the stage (one a capacitor), four in the load | `residue`: function_typical, D = +-1 points within 10 mV (missed_points 0 at typical) | handled |
 | R2 | loop bench had no valid operating point | bench-only DC paths (1e12 H inductors) at the clock-set nodes; printed op check (op_ok, out_err_mv, sat_margin); op_ok = 0 zeroes dc_gain_db, pm_deg, swing_gain_db so the rows fail | `loop` prints op_ok = 1 at all four corners; a copy of the deck with a -50 mV CM offset printed op_ok = 0 and dc_gain_db = 0 (run once while designing, not a CI case) | handled |
-| R3 | comparators fired by p1e inverted kick the sampled node | clkc is an inverter on the q1e net itself (fires after the top-plate gate drive falls); comparators tap the input through their own switches | `residue`: error at D = +-1 points against D = 0 points (see below) | handled at typical, slow, slow_hot, fast (largest D = +-1 excess below 0.2 mV in those runs) |
+| R3 | comparators fired by p1e inverted kick the sampled node | clkc is an inverter on the q1e net itself (fires after the top-plate gate drive falls); comparators tap the input through their own switches | `residue`: worst error at D = +-1 points against D = 0 points | handled at typical (excess 0.05 mV), slow_hot (0.14) and fast (0.02); slow 0.21 mV, open: its worst D = +-1 point is the first measured conversion, which still carries ~0.2 mV of start-up (the stage needs 3 conversions after the supply ramp at slow, the bench gives 2) |
 | R4 | residue bench never tested slewing or settling | each measured conversion preceded by one at the opposite end of full scale; the load decides and drives its own DAC, its Cf holds its sample | `residue` at slow_hot: error_mv 0.29 | handled |
 | R5 | loop figures were not the rows' quantities | `loop` prints beta, T (t_db) and A = T/beta (dc_gain_db) below the dominant pole; balanced probes in antiphase (pm_deg) and in phase (cm_pm_deg) | `loop` prints beta, t_db, dc_gain_db at every corner | open in part: the loop measurement lives in the deck's control section and has no known-answer test of its own yet |
 | R6 | cascodes in triode at the swing ends at slow_hot | Vds,sat sized for 85 C; boosted NMOS fold at ~0.13 V | `loop` swing_gain_db: 89.2 dB slow, 79.1 dB slow_hot (>= 78); `residue` slow_hot error_mv 0.29 | handled |
