@@ -13,3 +13,84 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   (Vgs ~0.8 vdd, kept under vdd with the ends up to 0.3 V apart); small switches whose caps settle in
   p1 anyway (comparator SC network, CMFB refresh, output reset) stay plain TGs, each shown to settle at
   slow.
+
+## OTA, boosters, CMFB and bias
+- Floating cascode line: the bias cell had an internal NMOS cascode line with no port, so the booster
+  cascodes were off. Fix: the ibias net itself is that line (vbnb).
+- Loop bench railed: DC paths of 1e13 Ohm times pA of leakage are volts. Fix: 1e12 H inductors as the
+  bench-only DC paths (open at the 1 kHz where T and beta are read).
+- Gain read low by 6 dB at 30 Hz: the off switches' subthreshold leakage lowers beta at very low
+  frequency. Fix: read T and beta at 1 kHz, 40x below the dominant pole.
+- 40 deg loop margin at slow with a stand-in network: its plain feedback TG made a 32 MHz pole. Fix:
+  the loop bench uses the real `shira_sc` (bootstrapped feedback switch): 80 deg.
+- Boost-loop measure showed a false right-half-plane zero: a two-node product counted the cascode's
+  Cgs feed-forward as loop gain. Fix: the return ratio of the booster's transconductance (injections at
+  the cascode source and gate plus a replica booster).
+- Boost loops at 26 to 42 deg and 0.8x the main loop's speed: the boosters' inner poles sat at 400 to
+  700 MHz. Fix: short, small mirrors and cascodes, 40 uA tails, 60 fF output caps: 52 to 58 deg,
+  1.28 to 1.37x.
+- Booster currents off: DIBL ran the L = 1 tails 60% over, and a PMOS mirror sat in triode (38 dB).
+  Fix: tails sized at their working Vds; separate booster cascode lines vbnb, vbpb.
+- slow_hot gain 76.8 dB, under the 78 dB row: NMOS at 0.14 V Vds has an Early voltage near 0.7 V.
+  Fix: L = 1 fixed fold sinks, a weak-inversion input pair, stronger boosters: 81.65 dB.
+- Operating-point check read 0 for any error: `vecmax(vector(a,b))` is not valid ngspice. Fix:
+  explicit compares, checked with a copy of the deck given a -50 mV CM offset (op_ok = 0).
+- CM error -30 mV and 100 V/us at typical: the large PMOS sources pumped the vbp line in each step.
+  Fix: 2 pF from vbp to vdd. Decoupling vbcm and vbn too made it -145 mV at slow; those were removed.
+- CMFB slow to recover from a railed start (20% a cycle with Cr = Cs/2). Fix: Cr = Cs.
+- beta 0.25 to 0.32 in place of the planned 0.40: the input pair adds ~0.4 pF per side. Kept: beta f_u
+  is still >= 83 MHz at slow_hot against the 67 MHz settling budget.
+
+## Comparators, DAC control, phase buffers
+- Hysteresis: an SR latch of NAND gates straight on the latch outputs loaded them by its state, so the
+  comparator repeated its last decision. Fix: equal inverters on both latch outputs, then a one-stage
+  SR driver with keepers (also 140 ps faster at slow than a NOR latch of three gate stages).
+- Latch inputs above vdd: top plates reset to vdd took the latch reset's common-mode kick (+0.2 to
+  0.3 V). Fix: a cap from the top plates to q2 (Ccm). A peak of vdd + 80 mV at the start of p2 remains
+  at fast and slow_hot (open).
+- Thresholds 9 to 18% high and mismatch sigma ~25 mV: the latch kick recovered through unequal switch
+  resistances while the input and reference switches were still on. Fix: the SC network's switches
+  open at clkc's rise and the latch fires two inverters later (clkd).
+- Decision after p2 at slow (1.75 ns): latch input common mode too low with the top plates reset to
+  vcm. Fix: reset to vdd with Ccm.
+- A systematic threshold error of about -12 mV remains at typical and fast (within the 60 mV row),
+  probably the p1 switches' charge injection at the two reference levels (open).
+- q2 edges 175 ps at slow with Ccm on q2; DAC gates 629 ps after q2. Fix: larger q2 inverters
+  (126 ps) and NOR3 drivers (499 ps).
+- ngspice reads `let x = (a > b)` as a redirect: use `gt` / `lt`.
+
+## Bootstrapped switch, MDAC network, load
+- Shield device over vdd: with the gate discharged through a shielded path to vss, its middle node fell
+  before the gate (1.58 V across the shield). Fix: discharge the gate into the boot cap's bottom plate.
+- Gate-to-bottom-plate 1.37 V: a strong bottom-plate pull-down (4u) outran the gate. Fix: 1u, and a 2u
+  shield.
+- Bottom plate 0.23 V below vss at turn-on: the gate's charge came out of the floating cap pair. Fix: a
+  weaker PMOS to the gate, a stronger precharge PMOS, and 40 fF of MIM ballast on the bottom plate.
+- A "starter" NMOS from the input to the bottom plate lifted it before the gate (1.44 V); removed.
+- A 6 fF cap on the PMOS gate node held the switch on into p2 (40 to 150 mV residue errors). Removed;
+  the switch bench now checks the gate 1 ns after turn-off and the held level.
+- Gate still at 1.84 V 1 ns after turn-off at fast with a 2u bottom-plate device. Fix: 0.5u. At slow
+  the gate is still near 1.0 V 1 ns after ck falls (open: the bottom-plate sampling instant is set by the
+  top-plate switch, and the residue benches meet their rows, but the margin is thin).
+- Undersized switches: the input switch at 8u gave 195 Ohm at slow (12u: 123 Ohm); feedback and vcm
+  switches at 6u gave 250 Ohm (8u: ~180 Ohm).
+- Stress over vdd at fast (stress_v 1.43 V against 1.32 V) in short transients at the clock edges; the
+  phase buffer's own outputs overshoot to ~1.35 V there (open).
+
+## Whole stage
+- Simulation time: the first whole-stage run took 76 s a 50 ns cycle: `tran 20p` capped the internal
+  step at 20 ps. Fix: `tran 0.1n T 0 0.5n`; now about 18 to 20 s a cycle (about 570 PSP transistors
+  with the load), still 4x over the plan's 5 s.
+- Operating point not found at slow (and slowly at typical: ~40 s of failed gmin and source stepping):
+  floating capacitor nodes and latches. Fix: the decks ramp the supplies and references from zero in
+  the first 5 ns and count two conversions as warm-up.
+- The fixture first fed a 20 uA current into the load's vcmi port. Fix: `shira_load` has its own
+  `shira_bias`, as a real next stage would.
+- Held-sample SFDR 56 dB at slow_hot: the inputs tracked through the 4u top-plate switches to vcmi
+  (0.6 to 0.8 ns with 1 pF, signal-dependent). Fix: a 16u differential top-plate switch xp-xn: 73.5 dB.
+- Held-sample SFDR 53.5 dB at slow (open): the conversion right after a near-threshold decision
+  (+-0.1425 V in, 14 to 19 mV of overdrive at the cold corner) carries +-5.5 mV, in both signs and
+  at the same places of the record, so it is not noise of the start-up: 8 warm-up conversions in place
+  of 3 (the output CM is still 60 mV high two conversions after the ramp at slow) moved it only to
+  55.8 dB. Cause not found yet; the slow comparator decision (~0.6 ns for 10 mV at slow) and the state
+  it leaves in the latch, the DAC control's boost circuits or the CMFB are the suspects.
