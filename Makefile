@@ -2,6 +2,7 @@
 #   make sim                         the main job: residue bench at typical, 13 points printed
 #   make test                        CI's test command: unit tests, then signoff run on every config
 #   make bench B=NAME CORNER=typical one bench at one corner (add SAMPLES=4 for mismatch draws)
+#   make block B=comp CORNER=slow    one block bench (comp, switch) at one corner
 SHELL := /bin/bash
 PYTHON ?= python3
 B ?= residue
@@ -10,7 +11,7 @@ SAMPLES ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit stim bench signoff pending clean
+.PHONY: sim test unit stim bench block signoff pending clean
 
 sim:
 	signoff sim signoff/shira.toml residue --corner typical
@@ -25,6 +26,9 @@ stim:
 
 bench:
 	signoff sim signoff/shira.toml $(B) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),)
+
+block:
+	signoff sim benches/blocks.toml $(B) --corner $(CORNER)
 
 signoff:
 	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

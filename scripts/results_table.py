@@ -63,7 +63,8 @@ def main():
             v = max(vals) if worst_is_max else min(vals)
             cells.append(("%.4g" % v) + (" (%d samples)" % len(vals) if len(vals) > 1 else ""))
         if not any(cells):
-            built = re.search(r"^shira:spec:%s\s+not built" % re.escape(name), pend, re.M)
+            same = [n for n, f, _, _, _ in spec_rows(LIMITS) if f == figure]
+            built = any(re.search(r"^shira:spec:%s\s+not built" % re.escape(n), pend, re.M) for n in same)
             cells = ["not built" if built else "not measured"] + [""] * (len(CORNERS) - 1)
         label = name + (" (stretch)" if stretch else "")
         print("| %s | %s | %s | %s |" % (label, bound, " | ".join(cells), unit))

@@ -257,3 +257,12 @@ def test_post_mismatch_end_to_end(tmp_path):
     out = dict(l.split(" = ") for l in r.stdout.splitlines())
     assert float(out["threshold_error_mv"]) == pytest.approx(25.0)
     assert float(out["residue_peak_mv"]) == pytest.approx(166.7, abs=0.01)
+
+
+@pytest.mark.parametrize("bad_vdd", ["", "abc", "-1.2"])
+def test_post_missing_or_garbled_supply_fails(bad_vdd, tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "benches", "stim"))
+    import sequences as sq
+    r = run_post("residue.py", residue_log(sq.RESIDUE), env_extra={"SIGNOFF_VDD": bad_vdd}, tmp=tmp_path)
+    assert r.returncode != 0
+    assert "SIGNOFF_VDD" in r.stderr

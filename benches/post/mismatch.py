@@ -26,12 +26,7 @@ def thresholds(lines):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        raise sm.MeasError("SIGNOFF_DIR is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise sm.MeasError("SIGNOFF_VDD is not set")
+    run_dir, vdd = sm.run_env()
     lines = sm.read_log(os.path.join(run_dir, "run.log"))
     hi, lo = thresholds(lines)
     samples = sm.parse_samples(lines)

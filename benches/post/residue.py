@@ -27,12 +27,7 @@ def label(samples, seq):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        raise sm.MeasError("SIGNOFF_DIR is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise sm.MeasError("SIGNOFF_VDD is not set")
+    run_dir, vdd = sm.run_env()
     samples = label(sm.parse_samples(sm.read_log(os.path.join(run_dir, "run.log"))), sq.RESIDUE)
     main_pts = sm.residue_figures(samples, vdd, ("point",))
     if main_pts["npoints"] != 13:

@@ -198,6 +198,22 @@ def find_value(lines, name):
     return val
 
 
+def run_env():
+    """The run folder and supply of the bench run a post script serves, from signoff's environment
+    (SIGNOFF_DIR, SIGNOFF_VDD); either missing raises."""
+    import os
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise MeasError("SIGNOFF_DIR is not set")
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    except ValueError:
+        vdd = float("nan")
+    if not vdd > 0:
+        raise MeasError("SIGNOFF_VDD is not set")
+    return run_dir, vdd
+
+
 def main_guard(fn):
     """Run a post script's main; a MeasError prints its reason and exits non-zero."""
     try:

@@ -8,12 +8,7 @@ import shira_meas as sm  # noqa: E402
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        raise sm.MeasError("SIGNOFF_DIR is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise sm.MeasError("SIGNOFF_VDD is not set")
+    run_dir, vdd = sm.run_env()
     samples = sm.parse_samples(sm.read_log(os.path.join(run_dir, "run.log")))
     print("cycles = %d" % sm.startup_cycles(samples, vdd))
 

@@ -11,12 +11,7 @@ FUND_BIN = 15   # 9.375 MHz at 20 MS/s: 15 periods in 32 samples
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        raise sm.MeasError("SIGNOFF_DIR is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise sm.MeasError("SIGNOFF_VDD is not set")
+    run_dir, vdd = sm.run_env()
     x = sm.held_samples(sm.parse_samples(sm.read_log(os.path.join(run_dir, "run.log"))), vdd)
     if len(x) != NSAMPLES:
         raise sm.MeasError("expected %d held samples, found %d" % (NSAMPLES, len(x)))

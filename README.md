@@ -29,7 +29,51 @@ parents `shira_stage` (the IP) and `shira_load` (the next stage's sampling netwo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors and kit passives with estimated wire loads; no
+layout is drawn yet), from the CI run of `signoff run signoff/shira.toml` on 2026-12-20 (8 cores), and
+was tabulated by `scripts/results_table.py` from that run's `build/signoff/shira/spec/values.csv`.
+Mismatch rows give the worst of 40 fixed-seed samples at slow. "not built" rows are in
+`signoff/pending`, as is the one measured row not met: sfdr at slow (55.8 dB against 66).
+
+| row | limit | typical | slow | slow_hot | fast | unit |
+|---|---|---|---|---|---|---|
+| residue_error | <= 1.0 | 0.084 | 0.295 | 0.173 | 0.109 | mV |
+| function_typical | <= 0 | 0 |  |  |  | points |
+| function | <= 0 | 0 | 0 | 0 | 0 | points |
+| power | <= 4.0 | 1.638 |  |  |  | mW |
+| startup | <= 20 | 2 | 3 | 2 | 2 | cycles |
+| ota_gain | >= 78 | 86.24 | 90.26 | 81.65 | 91.83 | dB |
+| loop_pm | >= 60 | 80.14 | 80.47 | 80.97 | 78.41 | deg |
+| boost_pm | >= 45 | 55.17 | 53.25 | 58.46 | 51.56 | deg |
+| cm_pm | >= 45 | 89.33 | 90.66 | 87.05 | 90.02 | deg |
+| boost_speed | >= 1.0 | 1.355 | 1.366 | 1.375 | 1.288 | ratio |
+| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.26 | 81.65 |  | dB |
+| threshold_offset | <= 60 |  | 42.5 (40 samples) |  |  | mV |
+| residue_range | <= 500 |  | 341.5 (40 samples) |  |  | mV |
+| sfdr | >= 66 | 92.38 | 55.83 | 85.71 | 97.2 | dB |
+| model_agreement | <= 0.3 | not built |  |  |  | mV |
+| model_sndr | >= 58 | not built |  |  |  | dB |
+| model_sndr_stretch (stretch) | >= 60 | not built |  |  |  | dB |
+| logic_bench | <= 0 | not built |  |  |  | failures |
+| logic_reset | <= 0 | not built |  |  |  | outputs |
+| flow_period | <= 50 | not built |  |  |  | ns |
+| flow_setup | >= 0 | not built |  |  |  | ns |
+| flow_hold | >= 0 | not built |  |  |  | ns |
+| flow_violations | <= 0 | not built |  |  |  | violations |
+
+## Measures
+
+- Whole-stage transient (stage, its next stage as load, about 570 PSP transistors): about 20 to 22 s
+  of one core per 50 ns cycle in the CI run (residue 32 cycles in ~650 s, tone 40 in ~865 s, a
+  mismatch sample of 23 in ~490 s, runs in parallel on 8 cores), against the plan's budget of 5 s:
+  the cycle budget is not met (docs/review.md, R10).
+- CI wall time on 8 cores: about 77 minutes (unit tests, then signoff: 66 min for the benches, ~11 min
+  for the planted fault's rerun of the residue bench), most of it in the 40 mismatch samples (23
+  conversions each), which push CI past an hour.
+- Other figures of the same runs (schematic): bootstrapped-switch stress_v 1.31 V typical, 1.21 V
+  slow, 1.19 V slow_hot, 1.43 V fast (over vdd at every corner, in edge transients: open in
+  docs/review.md, R11); overload_error_mv at most 0.12; loop beta 0.25 to 0.32 and OTA unity-gain
+  frequency 261 MHz at slow_hot.
 
 ## Set-up and use
 
@@ -40,7 +84,8 @@ installs the rest (pytest).
     make sim     # the main job: residue bench at typical, its 13 points printed (Vin, D, Vres, error)
     make test    # the tests: unit tests, then `signoff run` on every configuration in signoff/
 
-`make bench B=NAME CORNER=typical` runs one bench at one corner (`SAMPLES=4` adds mismatch draws).
+`make bench B=NAME CORNER=typical` runs one bench at one corner (`SAMPLES=4` adds mismatch draws);
+`make block B=comp CORNER=slow` runs a block bench (`comp`, `switch`; configuration `benches/blocks.toml`).
 `signoff run signoff/shira.toml` ends with its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not
 met or not built yet, which CI prints.

@@ -94,3 +94,7 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   of 3 (the output CM is still 60 mV high two conversions after the ramp at slow) moved it only to
   55.8 dB. Cause not found yet; the slow comparator decision (~0.6 ns for 10 mV at slow) and the state
   it leaves in the latch, the DAC control's boost circuits or the CMFB are the suspects.
+- signoff notes that the residue, mismatch and tone runs reach their first operating point only by
+  ngspice's transient fallback (open): at t = 0 the supplies and references are at zero but the input
+  sources sit at vcm; starting the inputs from zero with the supplies would give a plain zero solution.
+  The warm-up conversions cover the start, but the note stands until the decks are changed.
