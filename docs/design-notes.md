@@ -98,3 +98,6 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   ngspice's transient fallback (open): at t = 0 the supplies and references are at zero but the input
   sources sit at vcm; starting the inputs from zero with the supplies would give a plain zero solution.
   The warm-up conversions cover the start, but the note stands until the decks are changed.
+- CI time past an hour (open): the CI run took 4615 s on 8 cores, 3935 s of it for the benches (40
+  mismatch samples of 23 conversions: 19532 core-seconds, about 490 s each) and 675 s for the planted
+  fault's residue rerun, at about 20 to 22 s of one core per 50 ns cycle against the plan's 5 s.
