@@ -3,8 +3,10 @@ values.csv that `signoff run` leaves (build/signoff/shira/spec/values.csv by def
 
     python3 scripts/results_table.py [VALUES_CSV] [PENDING]
 
-Mismatch rows show the worst of their samples. A row with no value prints "not built" when the pending
-list says so; nothing is filled in by hand.
+Each cell is the worst value of its row at that corner (the largest for a row with a max, the least for
+a row with a min); mismatch rows say how many samples they hold. A row with no value prints "not built"
+when the pending list says so, else "not measured"; nothing is filled in by hand. A value that is not a
+number, or a place that is no corner, fails.
 """
 import csv
 import os
@@ -33,26 +35,37 @@ def spec_rows(path):
     return out
 
 
-def main():
-    values = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/shira/spec/values.csv"
-    pending = sys.argv[2] if len(sys.argv) > 2 else "signoff/pending"
-    if not os.path.exists(values):
-        print("results_table: %s not found (run signoff first)" % values, file=sys.stderr)
-        sys.exit(1)
+class TableError(Exception):
+    """values.csv can't give the table."""
+
+
+def read_values(path):
+    """{row: {corner: [values]}} from signoff's values.csv; a sample's place (slow sample 3) counts
+    for its corner."""
     got = {}
-    with open(values) as f:
-        for rec in csv.DictReader(f):
+    with open(path) as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError("%s has no row, where and value columns" % path)
+        for rec in reader:
             where = rec["where"]
-            corner = next((c for c in sorted(CORNERS, key=len, reverse=True) if where.startswith(c)), where)
+            corner = next((c for c in sorted(CORNERS, key=len, reverse=True)
+                           if re.fullmatch(re.escape(c) + r"( sample \d+)?", where)), None)
+            if corner is None:
+                raise TableError("unknown place %r of row %s" % (where, rec["row"]))
             try:
                 val = float(rec["value"])
-            except ValueError:
-                continue
+            except (TypeError, ValueError):
+                raise TableError("value %r of row %s at %s is not a number" % (rec["value"], rec["row"], where))
             got.setdefault(rec["row"], {}).setdefault(corner, []).append(val)
-    pend = open(pending).read() if os.path.exists(pending) else ""
-    print("| row | limit | " + " | ".join(CORNERS) + " | unit |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
-    for name, figure, bound, unit, stretch in spec_rows(LIMITS):
+    return got
+
+
+def table(got, rows, pend):
+    """The markdown lines of the table."""
+    out = ["| row | limit | " + " | ".join(CORNERS) + " | unit |",
+           "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, figure, bound, unit, stretch in rows:
         cells = []
         worst_is_max = bound.startswith("<=")
         for c in CORNERS:
@@ -63,11 +76,25 @@ def main():
             v = max(vals) if worst_is_max else min(vals)
             cells.append(("%.4g" % v) + (" (%d samples)" % len(vals) if len(vals) > 1 else ""))
         if not any(cells):
-            same = [n for n, f, _, _, _ in spec_rows(LIMITS) if f == figure]
-            built = any(re.search(r"^shira:spec:%s\s+not built" % re.escape(n), pend, re.M) for n in same)
+            same = [n for n, f, _, _, _ in rows if f == figure]
+            built = any(re.search(r"^shira:spec:%s\s+(stretch row, )?not built" % re.escape(n), pend, re.M)
+                        for n in same)
             cells = ["not built" if built else "not measured"] + [""] * (len(CORNERS) - 1)
         label = name + (" (stretch)" if stretch else "")
-        print("| %s | %s | %s | %s |" % (label, bound, " | ".join(cells), unit))
+        out.append("| %s | %s | %s | %s |" % (label, bound, " | ".join(cells), unit))
+    return out
+
+
+def main():
+    values = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/shira/spec/values.csv"
+    pending = sys.argv[2] if len(sys.argv) > 2 else "signoff/pending"
+    try:
+        got = read_values(values)
+        pend = open(pending).read()
+    except (OSError, TableError) as e:
+        print("results_table: %s" % e, file=sys.stderr)
+        sys.exit(1)
+    print("\n".join(table(got, spec_rows(LIMITS), pend)))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "stim"))
+import sequences as sq  # noqa: E402
 import shira_meas as sm  # noqa: E402
 
 VDD = 1.2
@@ -209,8 +211,6 @@ def residue_log(seq, err_at=None, err_v=3e-4):
 
 
 def test_post_residue_end_to_end(tmp_path):
-    sys.path.insert(0, os.path.join(ROOT, "benches", "stim"))
-    import sequences as sq
     k_point = [k for k, (kind, _) in enumerate(sq.RESIDUE) if kind == "point"][4]
     r = run_post("residue.py", residue_log(sq.RESIDUE, k_point), tmp=tmp_path)
     assert r.returncode == 0, r.stderr
@@ -227,8 +227,6 @@ def test_post_residue_end_to_end(tmp_path):
 
 
 def test_post_residue_missing_conversion_or_wrong_input_fails(tmp_path):
-    sys.path.insert(0, os.path.join(ROOT, "benches", "stim"))
-    import sequences as sq
     text = residue_log(sq.RESIDUE).splitlines()
     r = run_post("residue.py", "\n".join(text[:-1]) + "\n", tmp=tmp_path)   # last one missing
     assert r.returncode != 0
@@ -261,8 +259,6 @@ def test_post_mismatch_end_to_end(tmp_path):
 
 @pytest.mark.parametrize("bad_vdd", ["", "abc", "-1.2"])
 def test_post_missing_or_garbled_supply_fails(bad_vdd, tmp_path):
-    sys.path.insert(0, os.path.join(ROOT, "benches", "stim"))
-    import sequences as sq
     r = run_post("residue.py", residue_log(sq.RESIDUE), env_extra={"SIGNOFF_VDD": bad_vdd}, tmp=tmp_path)
     assert r.returncode != 0
     assert "SIGNOFF_VDD" in r.stderr

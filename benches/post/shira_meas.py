@@ -11,6 +11,7 @@ below turn those lines into the figures the benches print as `name = number`. A 
 undecidable input raises MeasError: a figure is never made up.
 """
 import math
+import os
 import re
 import sys
 
@@ -200,8 +201,7 @@ def find_value(lines, name):
 
 def run_env():
     """The run folder and supply of the bench run a post script serves, from signoff's environment
-    (SIGNOFF_DIR, SIGNOFF_VDD); either missing raises."""
-    import os
+    (SIGNOFF_DIR, SIGNOFF_VDD); either missing, or a supply that is not a positive number, raises."""
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         raise MeasError("SIGNOFF_DIR is not set")
@@ -210,7 +210,7 @@ def run_env():
     except ValueError:
         vdd = float("nan")
     if not vdd > 0:
-        raise MeasError("SIGNOFF_VDD is not set")
+        raise MeasError("SIGNOFF_VDD is not set or not a positive number")
     return run_dir, vdd
 
 

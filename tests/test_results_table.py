@@ -1,0 +1,65 @@
+"""Short tests of scripts/results_table.py: the worst value of a row in both orders (largest for a max
+row, least for a min row), sample counts, and missing or garbled input, which must fail."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import results_table as rt  # noqa: E402
+
+ROWS = [("residue_error", "residue.error_mv", "<= 1.0", "mV", False),
+        ("sfdr", "tone.sfdr_db", ">= 66", "dB", False),
+        ("model_sndr", "model.sndr_db", ">= 58", "dB", False),
+        ("model_sndr_stretch", "model.sndr_db", ">= 60", "dB", True)]
+
+
+def write(tmp_path, lines):
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value,unit,netlist\n" + "".join(l + "\n" for l in lines))
+    return str(p)
+
+
+def cell(lines, row, corner):
+    line = next(l for l in lines if l.startswith("| %s " % row))
+    return [c.strip() for c in line.strip("|").split("|")][2 + rt.CORNERS.index(corner)]
+
+
+@pytest.mark.parametrize("order", [("0.3", "0.8"), ("0.8", "0.3")])
+def test_max_row_takes_largest_min_row_least_in_both_orders(tmp_path, order):
+    a, b = order
+    got = rt.read_values(write(tmp_path, [
+        "residue_error,slow sample 1,%s,mV,schematic" % a, "residue_error,slow sample 2,%s,mV,schematic" % b,
+        "sfdr,typical,%s,dB,schematic" % ("7" + a), "sfdr,typical,%s,dB,schematic" % ("7" + b)]))
+    lines = rt.table(got, ROWS, "")
+    assert cell(lines, "residue_error", "slow") == "0.8 (2 samples)"
+    assert cell(lines, "sfdr", "typical") == "70.3 (2 samples)"
+    assert cell(lines, "residue_error", "typical") == ""
+
+
+def test_not_built_only_where_pending_says_so(tmp_path):
+    got = rt.read_values(write(tmp_path, ["sfdr,fast,97.2,dB,schematic"]))
+    pend = "shira:spec:model_sndr   not built yet: the model\n"
+    lines = rt.table(got, ROWS, pend)
+    assert cell(lines, "model_sndr", "typical") == "not built"
+    assert cell(lines, "model_sndr_stretch", "typical") == "not built"
+    assert cell(lines, "residue_error", "typical") == "not measured"
+    assert cell(lines, "sfdr", "fast") == "97.2"
+
+
+@pytest.mark.parametrize("bad", ["sfdr,typical,abc,dB,schematic", "sfdr,nowhere,70,dB,schematic",
+                                 "sfdr,typicalx,70,dB,schematic"])
+def test_garbled_value_or_place_fails(tmp_path, bad):
+    with pytest.raises(rt.TableError):
+        rt.read_values(write(tmp_path, [bad]))
+
+
+def test_missing_or_headless_input_fails(tmp_path):
+    script = os.path.join(ROOT, "scripts", "results_table.py")
+    r = subprocess.run([sys.executable, script, str(tmp_path / "none.csv")], capture_output=True, text=True)
+    assert r.returncode != 0
+    (tmp_path / "empty.csv").write_text("")
+    r = subprocess.run([sys.executable, script, str(tmp_path / "empty.csv")], capture_output=True, text=True)
+    assert r.returncode != 0

@@ -101,3 +101,6 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
 - CI time past an hour (open): the CI run took 4615 s on 8 cores, 3935 s of it for the benches (40
   mismatch samples of 23 conversions: 19532 core-seconds, about 490 s each) and 675 s for the planted
   fault's residue rerun, at about 20 to 22 s of one core per 50 ns cycle against the plan's 5 s.
+- Residue, tone and startup decks printed empty figures at first: ngspice's `meas ... find v(a,b)`
+  takes no node pair ("no such vector"). Fix: difference vectors (`let vres = v(voutp) - v(voutn)`)
+  before the measures; the post script refuses a sample line without its values.
