@@ -77,7 +77,7 @@ def table(got, rows, pend):
             cells.append(("%.4g" % v) + (" (%d samples)" % len(vals) if len(vals) > 1 else ""))
         if not any(cells):
             same = [n for n, f, _, _, _ in rows if f == figure]
-            built = any(re.search(r"^shira:spec:%s\s+(stretch row, )?not built" % re.escape(n), pend, re.M)
+            built = any(re.search(r"^shira:spec:%s\s+not built" % re.escape(n), pend, re.M)
                         for n in same)
             cells = ["not built" if built else "not measured"] + [""] * (len(CORNERS) - 1)
         label = name + (" (stretch)" if stretch else "")

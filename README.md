@@ -33,8 +33,9 @@ Every figure below is from the schematic (transistors and kit passives with esti
 layout is drawn yet), from the CI run of `signoff run signoff/shira.toml` on 2026-12-20 (commit 94009a1, 8 cores), and
 was tabulated by `scripts/results_table.py` from that run's `build/signoff/shira/spec/values.csv`.
 Mismatch rows give the worst of 40 fixed-seed samples at slow. "not built" rows are in
-`signoff/pending`, as are the one measured row not met, sfdr at slow (55.8 dB against 66), and the
-stretch row missed at slow_hot (OTA gain 81.65 dB against 85).
+`signoff/pending`, as is the one measured row not met, sfdr at slow (55.8 dB against 66). Stretch rows
+gate nothing and have no pending row; `signoff run` prints them as notes: OTA gain at slow_hot is
+81.65 dB against the stretch bound of 85.
 
 | row | limit | typical | slow | slow_hot | fast | unit |
 |---|---|---|---|---|---|---|

@@ -98,9 +98,17 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   ngspice's transient fallback (open): at t = 0 the supplies and references are at zero but the input
   sources sit at vcm; starting the inputs from zero with the supplies would give a plain zero solution.
   The warm-up conversions cover the start, but the note stands until the decks are changed.
-- CI time past an hour (open): the CI run took 4615 s on 8 cores, 3935 s of it for the benches (40
+- CI time past an hour (open): the CI run of 81ccc37 took 5126 s on 8 cores (mismatch: 21946
+  core-seconds, 621 s the longest sample); the one before it, 3935 s of it for the benches (40
   mismatch samples of 23 conversions: 19532 core-seconds, about 490 s each) and 675 s for the planted
   fault's residue rerun, at about 20 to 22 s of one core per 50 ns cycle against the plan's 5 s.
 - Residue, tone and startup decks printed empty figures at first: ngspice's `meas ... find v(a,b)`
   takes no node pair ("no such vector"). Fix: difference vectors (`let vres = v(voutp) - v(voutn)`)
   before the measures; the post script refuses a sample line without its values.
+
+## Sign-off
+- The CI run of 81ccc37 failed (SIGNOFF FAIL): two stretch rows (OTA gain at slow_hot, model SNDR) had
+  been added to `signoff/pending`, but a stretch row gates nothing, so nothing failed under them and
+  signoff demands that such a pending row be removed. A scratch configuration had shown the verdict
+  staying OPEN with them, but it had not run the rows under those keys. Fix: the two rows are gone from
+  the pending list; the stretch miss is printed by `signoff run` as a note and stated in the README.
