@@ -3,7 +3,7 @@
 * is preceded by one at the opposite end of full scale (the worst step), and two over-range points
 * (+-0.6 V) are each followed by a mid-scale one (overload recovery). Sequence: benches/stim; the
 * supplies ramp up in the first 5 ns (a solved operating point at slow is not to be had) and the
-* first two conversions are warm-up.
+* first three conversions are warm-up.
 * Prints per conversion `SAMPLE cyc k vin dhi dlo vres` (read 0.1 ns before the load's top plates
 * open at p2e's fall), power_mw (vdd alone, over the 26 sweep conversions) and stress_v; the post
 * script benches/post/residue.py gives error_mv, missed_points and overload_error_mv.
@@ -17,11 +17,11 @@
 + xdut.xswsp.g xdut.xswsp.tb xdut.xswsp.bb xdut.xswsp.p xdut.xswsp.x xdut.xswfp.g xdut.xswfp.tb xdut.xswfp.bb xdut.xswfp.p xdut.xswfp.x xdut.xswsn.g xdut.xswsn.tb xdut.xswsn.bb xdut.xswsn.p xdut.xswsn.x xdut.xswfn.g xdut.xswfn.tb xdut.xswfn.bb xdut.xswfn.p xdut.xswfn.x
 .control
 set num_threads=1
-tran 0.1n 1600n 0 0.5n
+tran 0.1n 1650n 0 0.5n
 let vind = v(vsp) - v(vsn)
 let vres = v(voutp) - v(voutn)
 let k = 0
-while k < 32
+while k < 33
   let ts = k*50n + 23.4n
   let tr = k*50n + 48.4n
   meas tran vin_k find vind at=$&ts
@@ -31,7 +31,7 @@ while k < 32
   echo "SAMPLE cyc $&k $&vin_k $&dhi_k $&dlo_k $&vres_k"
   let k = k + 1
 end
-meas tran ivdd avg i(Vdd) from=100n to=1400n
+meas tran ivdd avg i(Vdd) from=150n to=1450n
 let power_mw = -ivdd*vdd*1e3
 print power_mw
 * stress_v: the largest |Vgs|, |Vgd| or |Vds| of any device of the four bootstrapped input switches

@@ -8,6 +8,9 @@
 *   fbron_ohm      shira_sc: worst Ron of the boosted feedback switches (output at vcm, vcm +- 0.25 V)
 *                  and of the boosted vcm DAC switches
 *   gate_off_v     bootstrapped switch: its gate 1 ns after each turn-off (must be ~0)
+*   fb_gate_off_v  shira_sc: the boosted feedback and vcm switch gates 3 ns after q2 falls, with the
+*                  outputs held at vcm +- 0.25 V (must be ~0: a boost circuit whose bottom-plate pull-down
+*                  loses to the device tying it to the output stays on into the sampling phase)
 *   off_err_mv     its capacitor side against the level driven onto it in the other phase
 *   also ron_lo/mid/hi_ohm, fb_ron_lo/mid/hi_ohm, vcm_ron_ohm, and boot_vgs_hi_v / boot_vgs_lo_v (the
 *   bootstrapped switch's gate-source voltage with its input at vcm+0.3 / vcm-0.3 V).
@@ -89,7 +92,7 @@ RsBn sBn vcm 1meg
 .options method=gear reltol=1e-4
 .save i(vo1) i(vo2) i(vo3) i(vo4) i(vo5) v(si) v(sc) v(sr) v(ck) v(ckb) v(vdd)
 + v(xs.g) v(xs.tb) v(xs.bb) v(xs.p) v(xs.x)
-+ i(vfa_p) i(vfa_n) i(vfb_p) i(vfb_n) i(vsa_p) i(vsa_n)
++ i(vfa_p) i(vfa_n) i(vfb_p) i(vfb_n) i(vsa_p) i(vsa_n) v(xa.gfp) v(xa.gfn) v(xa.gv)
 .control
 set num_threads=1
 tran 10p 250n 0 100p
@@ -175,5 +178,14 @@ echo "fb_ron_lo_ohm = $&rf_lo"
 echo "vcm_ron_ohm = $&rv_p"
 let fbron_ohm = max(max(max(rf_hi,rf_lo),rf_mid),max(rv_p,rv_n))
 echo "fbron_ohm = $&fbron_ohm"
+* ---- shira_sc boosted switches off: co falls at ~99 ns and ~149 ns
+meas tran gfp1 find v(xa.gfp) at=102n
+meas tran gfn1 find v(xa.gfn) at=102n
+meas tran gv1 find v(xa.gv) at=102n
+meas tran gfp2 find v(xa.gfp) at=152n
+meas tran gfn2 find v(xa.gfn) at=152n
+meas tran gv2 find v(xa.gv) at=152n
+let fb_gate_off_v = max(max(max(abs(gfp1),abs(gfn1)),abs(gv1)),max(max(abs(gfp2),abs(gfn2)),abs(gv2)))
+echo "fb_gate_off_v = $&fb_gate_off_v"
 .endc
 .end

@@ -57,8 +57,12 @@ XMVP  vcm  gv   bsp  vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMVN  vcm  gv   bsn  vss sg13_lv_nmos w=8u l=0.13u ng=4
 * boost circuit: gate load ~ 60 fF (two 8u gates, XMV9, XMV3, XMV6b, drains, wiring);
 * boot cap 0.25 pF (12.9 um square): k ~ 0.84 (measured at fast)
-XMV9  vcm  gv   bbv  vss sg13_lv_nmos w=1u l=0.13u
-XMV7  bbv  dmidb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* XMV9 ties the boot cap's bottom to the driven side while on; XMV7 pulls it to vss at turn-off and
+* must win against XMV9 (gate still boosted) at once: if bbv stays above ~0.45 V at slow, the shield
+* XMV13 (gate vdd) cuts off the gate's discharge and the switch stays on into p1. 0.5u / 1u (as in
+* shira_bootsw); 1u / 0.5u held the gate at 1.35 V at slow with vcm on it (switch bench, fb_gate_off_v).
+XMV9  vcm  gv   bbv  vss sg13_lv_nmos w=0.5u l=0.13u
+XMV7  bbv  dmidb vss vss sg13_lv_nmos w=1u l=0.13u
 XMV3  vdd  gv   tbv  tbv sg13_lv_pmos w=1.5u l=0.13u
 XMV4  gv   pv   tbv  tbv sg13_lv_pmos w=0.3u l=0.3u
 XMV5  pv   dmid vdd  vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -75,8 +79,11 @@ XCBV  tbv  bbv  cap_cmim w=12.9u l=12.9u
 XMFP   outp gfp  bfp  vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMFPP  outp q2b  bfp  vdd sg13_lv_pmos w=6u l=0.13u ng=3
 * boost circuit p: gate load ~ 35 fF; boot cap 0.2 pF (11.5 um square): k ~ 0.86 (measured at fast)
-XMFP9  outp gfp  bbfp vss sg13_lv_nmos w=1u l=0.13u
-XMFP7  bbfp q2b  vss  vss sg13_lv_nmos w=0.5u l=0.13u
+* XMFP9 / XMFP7 0.5u / 1u, so the pull-down wins at turn-off as in the vcm circuit above: with 1u / 0.5u
+* an output above ~0.63 V at slow (residue > ~0.19 V) kept the gate at 1.4-1.57 V through the next p1,
+* tying Cf's bottom plate to the output while it sampled (held-sample SFDR 55.8 dB at slow).
+XMFP9  outp gfp  bbfp vss sg13_lv_nmos w=0.5u l=0.13u
+XMFP7  bbfp q2b  vss  vss sg13_lv_nmos w=1u l=0.13u
 XMFP3  vdd  gfp  tbfp tbfp sg13_lv_pmos w=1.5u l=0.13u
 XMFP4  gfp  pfp  tbfp tbfp sg13_lv_pmos w=0.3u l=0.3u
 XMFP5  pfp  q2   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -89,8 +96,8 @@ XCBFP  tbfp bbfp cap_cmim w=11.5u l=11.5u
 XMFN   outn gfn  bfn  vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMFNP  outn q2b  bfn  vdd sg13_lv_pmos w=6u l=0.13u ng=3
 * boost circuit n: as p
-XMFN9  outn gfn  bbfn vss sg13_lv_nmos w=1u l=0.13u
-XMFN7  bbfn q2b  vss  vss sg13_lv_nmos w=0.5u l=0.13u
+XMFN9  outn gfn  bbfn vss sg13_lv_nmos w=0.5u l=0.13u
+XMFN7  bbfn q2b  vss  vss sg13_lv_nmos w=1u l=0.13u
 XMFN3  vdd  gfn  tbfn tbfn sg13_lv_pmos w=1.5u l=0.13u
 XMFN4  gfn  pfn  tbfn tbfn sg13_lv_pmos w=0.3u l=0.3u
 XMFN5  pfn  q2   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u

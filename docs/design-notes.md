@@ -83,17 +83,32 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   with the load), still 4x over the plan's 5 s.
 - Operating point not found at slow (and slowly at typical: ~40 s of failed gmin and source stepping):
   floating capacitor nodes and latches. Fix: the decks ramp the supplies and references from zero in
-  the first 5 ns and count two conversions as warm-up.
+  the first 5 ns and count the first conversions as warm-up (residue 3, tone 8).
 - The fixture first fed a 20 uA current into the load's vcmi port. Fix: `shira_load` has its own
   `shira_bias`, as a real next stage would.
 - Held-sample SFDR 56 dB at slow_hot: the inputs tracked through the 4u top-plate switches to vcmi
   (0.6 to 0.8 ns with 1 pF, signal-dependent). Fix: a 16u differential top-plate switch xp-xn: 73.5 dB.
-- Held-sample SFDR 53.5 dB at slow (open): the conversion right after a near-threshold decision
-  (+-0.1425 V in, 14 to 19 mV of overdrive at the cold corner) carries +-5.5 mV, in both signs and
-  at the same places of the record, so it is not noise of the start-up: 8 warm-up conversions in place
-  of 3 (the output CM is still 60 mV high two conversions after the ramp at slow) moved it only to
-  55.8 dB. Cause not found yet; the slow comparator decision (~0.6 ns for 10 mV at slow) and the state
-  it leaves in the latch, the DAC control's boost circuits or the CMFB are the suspects.
+- Held-sample SFDR 53.5 dB at slow: the conversion right after one near a threshold (+-0.1425 V in)
+  carried +-5.5 mV, in both signs and at the same places of the record. Attempt 2, 8 warm-up
+  conversions in place of 3, moved it only to 55.8 dB. Cause (attempt 3, a tone run at slow with the
+  switch gates and boot-cap nodes saved): an input near a threshold gives the largest residue
+  (+-0.2 to 0.25 V), and with the output side above ~0.63 V at the end of p2 the boosted feedback
+  switch of that side stayed on through the next p1. Its boot circuit's pull-down (XMFP7, 0.5u)
+  lost to the device tying the cap's bottom to the output (XMFP9, 1u, gate still boosted); with the
+  bottom plate held above ~0.45 V, the shield device XMFP13 (gate at vdd) cut off the gate's
+  discharge, so the gate stayed at 1.4 V and Cf's bottom plate was tied to the output while it
+  sampled (6 to 13 mV of tracking error). The vcm DAC switch's boost circuit had the same sizes and
+  was slow to turn off with vcm on it. The residue bench did not show it: each of its points follows
+  one at the opposite end of full scale, which pulls the stuck side's output down in p1. Fix: pull-down
+  1u and tie 0.5u in all three boost circuits (the ratio of shira_bootsw); the switch bench now prints
+  fb_gate_off_v, the gates 3 ns after q2 falls with the outputs held at vcm +- 0.25 V: 1.57 V before,
+  3 mV after, at slow. Tone at slow: 84.6 dB (schematic, `signoff sim` of the tone bench on the changed
+  cell). The over-range point of the residue bench, which had 28.7 mV of error at slow for the same
+  reason (not one of the measured points), now has 0.15 mV.
+- Residue error at slow 0.5 mV after that fix, from 0.3 mV: the first measured point was still in the
+  start-up tail of the supply ramp (the output CM at 0.36 V in the second warm-up conversion at slow;
+  the CMFB halves its error each cycle). Fix: the residue bench gives three warm-up conversions in
+  place of two (R3): 0.184 mV at slow (`signoff sim signoff/shira.toml residue --corner slow`).
 - signoff notes that the residue, mismatch and tone runs reach their first operating point only by
   ngspice's transient fallback (open): at t = 0 the supplies and references are at zero but the input
   sources sit at vcm; starting the inputs from zero with the supplies would give a plain zero solution.
