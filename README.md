@@ -30,29 +30,29 @@ parents `shira_stage` (the IP) and `shira_load` (the next stage's sampling netwo
 ## Results
 
 Every figure below is from the schematic (transistors and kit passives with estimated wire loads; no
-layout is drawn yet), from the CI run of `signoff run signoff/shira.toml` on 2026-12-20 (commit 94009a1, 8 cores), and
+layout is drawn yet), from the CI run of `signoff run signoff/shira.toml` on 2026-12-21 (commit 945349b, 8 cores), and
 was tabulated by `scripts/results_table.py` from that run's `build/signoff/shira/spec/values.csv`.
-Mismatch rows give the worst of 40 fixed-seed samples at slow. "not built" rows are in
-`signoff/pending`, as is the one measured row not met, sfdr at slow (55.8 dB against 66). Stretch rows
-gate nothing and have no pending row; `signoff run` prints them as notes: OTA gain at slow_hot is
-81.65 dB against the stretch bound of 85.
+Mismatch rows give the worst of 40 fixed-seed samples at slow. Every transistor row is met at every
+corner; the "not built" rows are in `signoff/pending`. Stretch rows gate nothing and have no pending
+row; `signoff run` prints them as notes: OTA gain at slow_hot is 81.65 dB against the stretch bound
+of 85.
 
 | row | limit | typical | slow | slow_hot | fast | unit |
 |---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.084 | 0.295 | 0.173 | 0.109 | mV |
+| residue_error | <= 1.0 | 0.073 | 0.184 | 0.087 | 0.119 | mV |
 | function_typical | <= 0 | 0 |  |  |  | points |
 | function | <= 0 | 0 | 0 | 0 | 0 | points |
-| power | <= 4.0 | 1.638 |  |  |  | mW |
+| power | <= 4.0 | 1.639 |  |  |  | mW |
 | startup | <= 20 | 2 | 3 | 2 | 2 | cycles |
 | ota_gain | >= 78 | 86.24 | 90.26 | 81.65 | 91.83 | dB |
-| loop_pm | >= 60 | 80.14 | 80.47 | 80.97 | 78.41 | deg |
+| loop_pm | >= 60 | 80.15 | 80.5 | 80.98 | 78.42 | deg |
 | boost_pm | >= 45 | 55.17 | 53.25 | 58.46 | 51.56 | deg |
-| cm_pm | >= 45 | 89.33 | 90.66 | 87.05 | 90.02 | deg |
+| cm_pm | >= 45 | 89.34 | 90.67 | 87.06 | 90.02 | deg |
 | boost_speed | >= 1.0 | 1.355 | 1.366 | 1.375 | 1.288 | ratio |
 | ota_gain_slow_stretch (stretch) | >= 85 |  | 90.26 | 81.65 |  | dB |
 | threshold_offset | <= 60 |  | 42.5 (40 samples) |  |  | mV |
 | residue_range | <= 500 |  | 341.5 (40 samples) |  |  | mV |
-| sfdr | >= 66 | 92.38 | 55.83 | 85.71 | 97.2 | dB |
+| sfdr | >= 66 | 91.58 | 84.62 | 85.33 | 97.65 | dB |
 | model_agreement | <= 0.3 | not built |  |  |  | mV |
 | model_sndr | >= 58 | not built |  |  |  | dB |
 | model_sndr_stretch (stretch) | >= 60 | not built |  |  |  | dB |
@@ -66,16 +66,16 @@ gate nothing and have no pending row; `signoff run` prints them as notes: OTA ga
 ## Measures
 
 - Whole-stage transient (stage, its next stage as load, about 570 PSP transistors): about 20 to 22 s
-  of one core per 50 ns cycle in the CI run (residue 32 cycles in ~650 s, tone 40 in ~865 s, a
-  mismatch sample of 23 in ~490 s, runs in parallel on 8 cores), against the plan's budget of 5 s:
+  of one core per 50 ns cycle in the CI run (residue 33 cycles in ~715 s, tone 40 in ~890 s, a
+  mismatch sample of 23 in ~470 s, runs in parallel on 8 cores), against the plan's budget of 5 s:
   the cycle budget is not met (docs/review.md, R10).
-- CI wall time on 8 cores: about 77 minutes (unit tests, then signoff: 66 min for the benches, ~11 min
-  for the planted fault's rerun of the residue bench), most of it in the 40 mismatch samples (23
-  conversions each), which push CI past an hour.
+- CI wall time on 8 cores: 4597 s, about 77 minutes (unit tests, then signoff: 65 min for the benches,
+  ~12 min for the planted fault's rerun of the residue bench), most of it in the 40 mismatch samples
+  (23 conversions each), which push CI past an hour.
 - Other figures of the same runs (schematic): bootstrapped-switch stress_v 1.31 V typical, 1.21 V
-  slow, 1.19 V slow_hot, 1.43 V fast (over vdd at every corner, in edge transients: open in
-  docs/review.md, R11); overload_error_mv at most 0.12; loop beta 0.25 to 0.32 and OTA unity-gain
-  frequency 261 MHz at slow_hot.
+  slow, 1.19 V slow_hot, 1.42 V fast (over vdd at every corner, in edge transients: open in
+  docs/review.md, R11); overload_error_mv at most 0.065; loop beta 0.25 to 0.32 and OTA unity-gain
+  frequency 260 MHz at slow_hot.
 
 ## Set-up and use
 

@@ -113,10 +113,10 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   ngspice's transient fallback (open): at t = 0 the supplies and references are at zero but the input
   sources sit at vcm; starting the inputs from zero with the supplies would give a plain zero solution.
   The warm-up conversions cover the start, but the note stands until the decks are changed.
-- CI time past an hour (open): the CI run of 81ccc37 took 5126 s on 8 cores (mismatch: 21946
-  core-seconds, 621 s the longest sample); the one before it, 3935 s of it for the benches (40
-  mismatch samples of 23 conversions: 19532 core-seconds, about 490 s each) and 675 s for the planted
-  fault's residue rerun, at about 20 to 22 s of one core per 50 ns cycle against the plan's 5 s.
+- CI time past an hour (open): the CI run of 945349b took 4597 s on 8 cores, 3890 s of it for the
+  benches (40 mismatch samples of 23 conversions: 18898 core-seconds, 550 s the longest) and 704 s for
+  the planted fault's residue rerun, at about 20 to 22 s of one core per 50 ns cycle against the
+  plan's 5 s (earlier runs: 4615 s for 94009a1, 5126 s for 81ccc37).
 - Residue, tone and startup decks printed empty figures at first: ngspice's `meas ... find v(a,b)`
   takes no node pair ("no such vector"). Fix: difference vectors (`let vres = v(voutp) - v(voutn)`)
   before the measures; the post script refuses a sample line without its values.
