@@ -74,12 +74,12 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   top-plate switch, and the residue benches meet their rows, but the margin is thin).
 - Undersized switches: the input switch at 8u gave 195 Ohm at slow (12u: 123 Ohm); feedback and vcm
   switches at 6u gave 250 Ohm (8u: ~180 Ohm).
-- Stress over vdd at fast (stress_v 1.43 V against 1.32 V) in short transients at the clock edges; the
+- Stress over vdd at fast (stress_v 1.42 V against 1.32 V) in short transients at the clock edges; the
   phase buffer's own outputs overshoot to ~1.35 V there (open).
 
 ## Whole stage
 - Simulation time: the first whole-stage run took 76 s a 50 ns cycle: `tran 20p` capped the internal
-  step at 20 ps. Fix: `tran 0.1n T 0 0.5n`; now about 18 to 20 s a cycle (about 570 PSP transistors
+  step at 20 ps. Fix: `tran 0.1n T 0 0.5n`; now about 20 to 22 s a cycle (about 570 PSP transistors
   with the load), still 4x over the plan's 5 s.
 - Operating point not found at slow (and slowly at typical: ~40 s of failed gmin and source stepping):
   floating capacitor nodes and latches. Fix: the decks ramp the supplies and references from zero in
@@ -127,3 +127,6 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   signoff demands that such a pending row be removed. A scratch configuration had shown the verdict
   staying OPEN with them, but it had not run the rows under those keys. Fix: the two rows are gone from
   the pending list; the stretch miss is printed by `signoff run` as a note and stated in the README.
+- A clean-clone CI with only the system's Python on PATH stopped at once: Debian's Python refuses
+  `pip install` outside a virtual environment (PEP 668). Fix: `.ci/run` retries with
+  `--break-system-packages` (CI runs on a throw-away machine).
