@@ -181,82 +181,8 @@ let tmp_ota_ua = ota_ua
 set c_ota_ua = "$&tmp_ota_ua"
 let tmp_idd_ua = idd_ua
 set c_idd_ua = "$&tmp_idd_ua"
-* ================= differential loop: voltage run then current run (antiphase)
-alter vpp acmag=1
-alter vpn acmag=-1
-ac dec 20 10 10g
-let tvd = -(v(op)-v(on))/(v(outp)-v(outn))
-let bvec = (v(xp)-v(xn))/(v(outp)-v(outn))
-set pvd = $curplot
-alter vpp acmag=0
-alter vpn acmag=0
-alter ipp acmag=1
-alter ipn acmag=-1
-ac dec 20 10 10g
-let tid = 2/(i(vpp)-i(vpn)) - 1
-let tvd = {$pvd}.tvd
-let bvec = {$pvd}.bvec
-let td = (tvd*tid - 1)/(tvd + tid + 2)
-let tdm = mag(td)
-let tdp = 180/pi*cph(td)
-meas ac beta find bvec at=1k
-meas ac t_lf find tdm at=1k
-let beta = real(beta)
-let dc_gain_db = 20*log10(t_lf/beta)
-let adirv = mag(({$pvd}.v(op)-{$pvd}.v(on))/({$pvd}.v(xp)-{$pvd}.v(xn)))
-meas ac adir find adirv at=1k
-let adir_db = 20*log10(adir)
-echo "check: A direct (v(out)/v(in) in the voltage run) = $&adir_db dB"
-let t_db = 20*log10(t_lf)
-meas ac loop_fc when tdm=1 fall=1
-meas ac ph_fc find tdp at=loop_fc
-let pm_deg = 180 + ph_fc
-let adm = tdm/beta
-meas ac fu when adm=1 fall=1
-let ugf_mhz = fu/1e6
-let loop_ugf_mhz = loop_fc/1e6
-let tmp_beta = beta
-set c_beta = "$&tmp_beta"
-let tmp_t_db = t_db
-set c_t_db = "$&tmp_t_db"
-let tmp_dc_gain_db = dc_gain_db
-set c_dc_gain_db = "$&tmp_dc_gain_db"
-let tmp_pm_deg = pm_deg
-set c_pm_deg = "$&tmp_pm_deg"
-let tmp_ugf_mhz = ugf_mhz
-set c_ugf_mhz = "$&tmp_ugf_mhz"
-let tmp_loop_ugf_mhz = loop_ugf_mhz
-set c_loop_ugf_mhz = "$&tmp_loop_ugf_mhz"
-let tmp_loop_fc = loop_fc
-set c_loop_fc = "$&tmp_loop_fc"
-alter ipp acmag=0
-alter ipn acmag=0
-* ================= common-mode loop (in phase)
-alter vpp acmag=1
-alter vpn acmag=1
-ac dec 20 10 10g
-let tvc = -(v(op)+v(on))/(v(outp)+v(outn))
-set pvc = $curplot
-alter vpp acmag=0
-alter vpn acmag=0
-alter ipp acmag=1
-alter ipn acmag=1
-ac dec 20 10 10g
-let tic = 2/(i(vpp)+i(vpn)) - 1
-let tvc = {$pvc}.tvc
-let tc = (tvc*tic - 1)/(tvc + tic + 2)
-let tcm = mag(tc)
-let tcp = 180/pi*cph(tc)
-meas ac cm_fc when tcm=1 fall=1
-meas ac cph_fc find tcp at=cm_fc
-let cm_pm_deg = 180 + cph_fc
-let cm_t_db = 20*log10(tcm[0])
-let tmp_cm_pm_deg = cm_pm_deg
-set c_cm_pm_deg = "$&tmp_cm_pm_deg"
-let tmp_cm_t_db = cm_t_db
-set c_cm_t_db = "$&tmp_cm_t_db"
-alter ipp acmag=0
-alter ipn acmag=0
+* ================= differential loop (antiphase probes) and common-mode loop (in phase)
+source $ROOT/benches/loop_measure.ngs
 * ================= boost loops: return ratio of each booster's transconductance
 * Run A injects 1 A at the cascode source s, run B at the cascode gate g (the booster output): the 2x2
 * impedance matrix of (g, s) in the whole circuit, inverted, gives its admittance matrix Y. A replica of
