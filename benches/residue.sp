@@ -1,37 +1,45 @@
 * SHIRA residue bench: the whole stage on transistors, loaded by the next stage's sampling network
 * (shira_load), converts a 13-point DC sweep across full scale at 20 MS/s. Each measured conversion
 * is preceded by one at the opposite end of full scale (the worst step), and two over-range points
-* (+-0.6 V) are each followed by a mid-scale one (overload recovery). Sequence: benches/stim; the
-* supplies ramp up in the first 5 ns (a solved operating point at slow is not to be had) and the
-* first three conversions are warm-up.
-* Prints per conversion `SAMPLE cyc k vin dhi dlo vres` (read 0.1 ns before the load's top plates
-* open at p2e's fall), power_mw (vdd alone, over the 26 sweep conversions) and stress_v; the post
-* script benches/post/residue.py gives error_mv, missed_points and overload_error_mv.
+* (+-0.6 V) are each followed by a mid-scale one (overload recovery). Sequence: benches/stim; every
+* source ramps up from zero in the first 5 ns (the operating point is the zero solution) and the
+* first n_warm conversions are warm-up.
+* Prints per conversion `SAMPLE cyc k vin dhi dlo vres vocm` (read 0.1 ns before the load's top plates
+* open at p2e's fall; vocm is the output common mode less vcm), power_mw (vdd alone, over the 26 sweep
+* conversions) and stress_v; the post script benches/post/residue.py gives error_mv, missed_points,
+* overload_error_mv and out_cm_mv.
 .include $ROOT/benches/stage_fixture.sp
 .include $ROOT/benches/stim/residue_stim.sp
-.option method=gear reltol=1e-4
+* reltol 2e-4: error_mv within 7 uV of a 1e-4 run at slow and fast; 5e-4 moved it 17 uV at fast
+.option method=gear reltol=2e-4
 .csparam vdd = {vdd}
 .param sup0 = 0 t_ramp = 5n
 
-.save vsp vsn voutp voutn dhi dlo i(Vdd) vinp vinn xdut.bsp xdut.bfp xdut.bsn xdut.bfn xdut.q1 xdut.q1b
+.save vsp vsn voutp voutn vcm dhi dlo i(Vdd) vinp vinn xdut.bsp xdut.bfp xdut.bsn xdut.bfn xdut.q1 xdut.q1b
 + xdut.xswsp.g xdut.xswsp.tb xdut.xswsp.bb xdut.xswsp.p xdut.xswsp.x xdut.xswfp.g xdut.xswfp.tb xdut.xswfp.bb xdut.xswfp.p xdut.xswfp.x xdut.xswsn.g xdut.xswsn.tb xdut.xswsn.bb xdut.xswsn.p xdut.xswsn.x xdut.xswfn.g xdut.xswfn.tb xdut.xswfn.bb xdut.xswfn.p xdut.xswfn.x
 .control
 set num_threads=1
-tran 0.1n 1650n 0 0.5n
+let tstop = n_conv*50n
+tran 0.1n $&tstop 0 0.5n
 let vind = v(vsp) - v(vsn)
 let vres = v(voutp) - v(voutn)
+let vocm = (v(voutp) + v(voutn))/2 - v(vcm)
 let k = 0
-while k < 33
+while k < n_conv
   let ts = k*50n + 23.4n
   let tr = k*50n + 48.4n
   meas tran vin_k find vind at=$&ts
   meas tran dhi_k find v(dhi) at=$&tr
   meas tran dlo_k find v(dlo) at=$&tr
   meas tran vres_k find vres at=$&tr
-  echo "SAMPLE cyc $&k $&vin_k $&dhi_k $&dlo_k $&vres_k"
+  meas tran vocm_k find vocm at=$&tr
+  echo "SAMPLE cyc $&k $&vin_k $&dhi_k $&dlo_k $&vres_k $&vocm_k"
   let k = k + 1
 end
-meas tran ivdd avg i(Vdd) from=150n to=1450n
+* power over the 26 sweep conversions
+let tp0 = n_warm*50n
+let tp1 = (n_warm + 26)*50n
+meas tran ivdd avg i(Vdd) from=$&tp0 to=$&tp1
 let power_mw = -ivdd*vdd*1e3
 print power_mw
 * stress_v: the largest |Vgs|, |Vgd| or |Vds| of any device of the four bootstrapped input switches
@@ -85,5 +93,7 @@ let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.bfn))))
 let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.xswfn.bb))))
 let stress_v = max(stress_v, sm)
 print stress_v
+* processor time of this run, for scripts/bench_times.py
+shell python3 $ROOT/benches/post/cpu_time.py
 .endc
 .end

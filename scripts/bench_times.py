@@ -1,5 +1,8 @@
-"""Prints the wall time of each bench run that signoff left under a build folder, from the times its
-files were written (the deck when the run started, the log when it ended), grouped by bench.
+"""Prints the time of each bench run that signoff left under a build folder, grouped by bench: wall
+seconds from the times its files were written (the deck or command log when the run started, the log
+when it ended), and processor seconds (user + system) from the cpu_seconds.txt that the run wrote
+itself (the decks call benches/post/cpu_time.py; the mismatch command sums its ngspice runs). Runs
+without that file (benches that don't write it) show under "runs w/o cpu".
 
     python3 scripts/bench_times.py build/signoff
 """
@@ -7,31 +10,70 @@ import os
 import sys
 
 
+def read_cpu(path):
+    """Processor seconds from a cpu_seconds.txt; None where the file is absent; a garbled file raises."""
+    try:
+        with open(path) as f:
+            text = f.read().strip()
+    except FileNotFoundError:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError("%s does not hold a number: %r" % (path, text[:40]))
+    if not value >= 0:
+        raise ValueError("%s holds %r" % (path, text[:40]))
+    return value
+
+
 def runs(top):
+    """(configuration, bench, where, wall seconds, processor seconds or None) of each run folder."""
     for dirpath, _, files in os.walk(top):
         if "run.sp" in files and "run.log" in files:
-            start = os.path.getmtime(os.path.join(dirpath, "run.sp"))
-            end = os.path.getmtime(os.path.join(dirpath, "run.log"))
-            parts = os.path.relpath(dirpath, top).split(os.sep)
-            if "spec" in parts:
-                i = parts.index("spec")
-                bench = parts[i + 1] if len(parts) > i + 1 else "?"
-                yield parts[0], bench, "/".join(parts[i + 2:]), max(0.0, end - start)
+            start, end = "run.sp", "run.log"
+        elif "header.spice" in files and "command.log" in files:
+            start, end = "header.spice", "command.log"
+        else:
+            continue
+        wall = os.path.getmtime(os.path.join(dirpath, end)) - os.path.getmtime(os.path.join(dirpath, start))
+        parts = os.path.relpath(dirpath, top).split(os.sep)
+        if "spec" in parts:
+            i = parts.index("spec")
+            bench = parts[i + 1] if len(parts) > i + 1 else "?"
+            yield (parts[0], bench, "/".join(parts[i + 2:]), max(0.0, wall),
+                   read_cpu(os.path.join(dirpath, "cpu_seconds.txt")))
+
+
+def table(found):
+    """The printed lines for [(configuration, bench, where, wall, cpu)]."""
+    rows = {}
+    for config, bench, where, wall, cpu in found:
+        rows.setdefault((config, bench), []).append((wall, cpu))
+    lines = ["%-28s %-14s %5s %9s %9s %11s %12s" % ("configuration", "bench", "runs", "wall s", "max s",
+                                                   "core-s", "runs w/o cpu")]
+    total = 0.0
+    for (config, bench), items in sorted(rows.items()):
+        cpus = [c for _, c in items if c is not None]
+        total += sum(cpus)
+        lines.append("%-28s %-14s %5d %9.0f %9.0f %11s %12d" % (
+            config, bench, len(items), sum(w for w, _ in items), max(w for w, _ in items),
+            "%.0f" % sum(cpus) if cpus else "-", len(items) - len(cpus)))
+    lines.append("core-seconds of the runs that recorded them: %.0f" % total)
+    return lines
 
 
 def main():
     top = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
-    rows = {}
-    for config, bench, where, secs in runs(top):
-        rows.setdefault((config, bench), []).append((where, secs))
-    if not rows:
+    try:
+        found = list(runs(top))
+    except ValueError as e:
+        print("bench_times: %s" % e, file=sys.stderr)
+        sys.exit(1)
+    if not found:
         print("bench_times: no bench runs found under %s" % top, file=sys.stderr)
         sys.exit(1)
-    print("== bench wall times (from the files each run wrote)")
-    print("%-28s %-12s %5s %9s %9s" % ("configuration", "bench", "runs", "total s", "max s"))
-    for (config, bench), items in sorted(rows.items()):
-        print("%-28s %-12s %5d %9.0f %9.0f" % (config, bench, len(items), sum(s for _, s in items),
-                                               max(s for _, s in items)))
+    print("== bench times (wall from the files each run wrote, core-seconds from its cpu_seconds.txt)")
+    print("\n".join(table(found)))
 
 
 if __name__ == "__main__":

@@ -159,6 +159,24 @@ def test_startup_dead_stage_is_never_settled():
     assert sm.startup_cycles(s, VDD) == 13
 
 
+def test_startup_final_run_shorter_than_hold_is_never_settled():
+    # a run that stopped (or ended) with 3 right conversions in a row has not shown 4
+    s = sm.parse_samples([start(c, c >= 9) for c in range(12)])
+    assert sm.startup_cycles(s, VDD, hold=4) == 13
+    assert sm.startup_cycles(s, VDD, hold=3) == 9
+
+
+def test_startup_deck_and_post_hold_agree():
+    import re
+    import startup
+    with open(os.path.join(ROOT, "benches", "startup.sp")) as f:
+        deck = f.read()
+    assert int(re.search(r"(?m)^let hold = (\d+)$", deck).group(1)) == startup.HOLD
+    # a stage that settles at 2 and then stops after HOLD right ones reads 2
+    s = sm.parse_samples([start(c, c >= 2) for c in range(2 + startup.HOLD)])
+    assert sm.startup_cycles(s, VDD, hold=startup.HOLD) == 2
+
+
 def test_startup_too_few_samples_fails():
     with pytest.raises(sm.MeasError):
         sm.startup_cycles(sm.parse_samples([start(0, True)]), VDD)
@@ -201,12 +219,14 @@ def run_post(script, log_text, env_extra=None, tmp=None):
                           capture_output=True, text=True, env=env)
 
 
-def residue_log(seq, err_at=None, err_v=3e-4):
+def residue_log(seq, err_at=None, err_v=3e-4, cm_at=None, cm_v=0.0):
     lines = []
     for k, (kind, v) in enumerate(seq):
         d = sm.ideal_decision(v)
         hi, lo = (VDD if d == 1 else 0.0), (0.0 if d == -1 else VDD)
-        lines.append(line("cyc", k, v, hi, lo, 2 * v - d * 0.5 + (err_v if k == err_at else 0.0)))
+        vres = 2 * v - d * 0.5 + (err_v if k == err_at else 0.0)
+        vocm = cm_v if k == cm_at else 1e-4
+        lines.append(line("cyc", k, v, hi, lo, vres) + " %.9g" % vocm)
     return "\n".join(lines) + "\n"
 
 
@@ -224,6 +244,43 @@ def test_post_residue_end_to_end(tmp_path):
     out = dict(l.split(" = ") for l in r.stdout.splitlines())
     assert float(out["error_mv"]) == pytest.approx(0.0, abs=1e-4)
     assert float(out["overload_error_mv"]) == pytest.approx(0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("kind,want", [("point", 7.0), ("after", 7.0), ("pre", 0.1), ("warm", 0.1)])
+def test_post_residue_out_cm_counts_measured_conversions_only(kind, want, tmp_path):
+    # -7 mV of output CM on one conversion: read on a sweep point or the point after an over-range
+    # one, ignored on a worst-step predecessor or a warm-up (the others carry +0.1 mV)
+    k = [k for k, (kk, _) in enumerate(sq.RESIDUE) if kk == kind][0]
+    r = run_post("residue.py", residue_log(sq.RESIDUE, cm_at=k, cm_v=-7e-3), tmp=tmp_path)
+    assert r.returncode == 0, r.stderr
+    out = dict(l.split(" = ") for l in r.stdout.splitlines())
+    assert float(out["out_cm_mv"]) == pytest.approx(want, abs=1e-6)
+
+
+def test_post_residue_sample_without_cm_fails(tmp_path):
+    text = residue_log(sq.RESIDUE).splitlines()
+    text[-1] = text[-1].rsplit(" ", 1)[0]                     # last conversion loses its vocm
+    r = run_post("residue.py", "\n".join(text) + "\n", tmp=tmp_path)
+    assert r.returncode != 0
+
+
+def cm_line(cyc, vocm, kind="point"):
+    return line(kind, cyc, 0.0, 0.0, VDD, 0.0) + " %.9g" % vocm
+
+
+@pytest.mark.parametrize("order", [(-4e-3, 2.5e-3), (2.5e-3, -4e-3)])
+def test_out_cm_worst_in_both_orders(order):
+    s = sm.parse_samples([cm_line(i, v) for i, v in enumerate(order)])
+    assert sm.out_cm_mv(s) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_out_cm_missing_fails():
+    with pytest.raises(sm.MeasError):
+        sm.out_cm_mv(sm.parse_samples([line("point", 1, 0.0, 0.0, VDD, 0.0)]))   # no vocm value
+    with pytest.raises(sm.MeasError):
+        sm.out_cm_mv(sm.parse_samples([cm_line(1, 1e-3, "pre")]))                # no point at all
+    with pytest.raises(sm.MeasError):
+        sm.parse_samples(["SAMPLE cyc 1 0 0 1.2 0 1e-3x"])
 
 
 def test_post_residue_missing_conversion_or_wrong_input_fails(tmp_path):
@@ -247,14 +304,42 @@ def test_post_missing_or_garbled_input_fails(script, tmp_path):
     assert run_post(script, "SAMPLE point 1 0.1 zz\n", tmp=tmp_path).returncode != 0
 
 
+def mismatch_logs(tmp, comp, stage):
+    for name, text in (("mismatch_search.log", comp), ("mismatch_points.log", stage)):
+        with open(os.path.join(tmp, name), "w") as f:
+            f.write(text)
+
+
+def edge_lines(n=8, peak=0.1667, err_v=0.0):
+    # n conversions at +1/12 V (D = 0, ideal residue 1/6 V); the last one carries err_v and the
+    # residue of the first is -peak
+    out = []
+    for i in range(n):
+        vres = 2 / 12 + (err_v if i == n - 1 else 0.0)
+        out.append(line("edge", 3 + i, 1 / 12, 0, VDD, -peak if i == 0 else vres))
+    return "\n".join(out) + "\n"
+
+
 def test_post_mismatch_end_to_end(tmp_path):
-    text = "\n".join(["THRESH hi 0.140", "THRESH lo -0.100",
-                      line("edge", 1, 0.0833, 0, VDD, 0.1666), line("edge", 2, -0.1667, 0, 0, 0.1667)])
-    r = run_post("mismatch.py", text + "\n", tmp=tmp_path)
+    mismatch_logs(tmp_path, "THRESH hi 0.140\nTHRESH lo -0.100\n", edge_lines(peak=0.42, err_v=2e-3))
+    r = run_post("mismatch.py", "", tmp=tmp_path)
     assert r.returncode == 0, r.stderr
     out = dict(l.split(" = ") for l in r.stdout.splitlines())
     assert float(out["threshold_error_mv"]) == pytest.approx(25.0)
-    assert float(out["residue_peak_mv"]) == pytest.approx(166.7, abs=0.01)
+    assert float(out["residue_peak_mv"]) == pytest.approx(420.0, abs=0.01)
+    # the first point's residue (-0.42 V for an ideal +0.1667 V) is 586.7 mV off, the last one 2 mV
+    assert float(out["residue_error_mv"]) == pytest.approx(586.7, abs=0.1)
+
+
+@pytest.mark.parametrize("comp,stage", [
+    ("THRESH hi 0.140\n", edge_lines()),                          # low threshold missing
+    ("THRESH hi 0.140\nTHRESH lo -0.1x\n", edge_lines()),         # garbled threshold
+    ("THRESH hi 0.140\nTHRESH lo -0.100\n", edge_lines(n=7)),     # a residue point missing
+    ("THRESH hi 0.140\nTHRESH lo -0.100\n", ""),                  # whole stage printed nothing
+])
+def test_post_mismatch_missing_or_garbled_fails(comp, stage, tmp_path):
+    mismatch_logs(tmp_path, comp, stage)
+    assert run_post("mismatch.py", "", tmp=tmp_path).returncode != 0
 
 
 @pytest.mark.parametrize("bad_vdd", ["", "abc", "-1.2"])

@@ -1,5 +1,5 @@
-"""Post script of bench residue: error_mv, missed_points and overload_error_mv from the deck's
-sample lines in $SIGNOFF_DIR/run.log (see shira_meas.py for the line format), each conversion
+"""Post script of bench residue: error_mv, missed_points, overload_error_mv and out_cm_mv from the
+deck's sample lines in $SIGNOFF_DIR/run.log (see shira_meas.py for the line format), each conversion
 labelled from benches/stim/sequences.py."""
 import os
 import sys
@@ -12,15 +12,16 @@ import sequences as sq  # noqa: E402
 
 
 def label(samples, seq):
-    """The deck prints `SAMPLE cyc k vin dhi dlo vres` for every conversion k; give each its kind
-    from the sequence, and fail where a conversion is missing or its input is not the sequence's."""
+    """The deck prints `SAMPLE cyc k vin dhi dlo vres vocm` for every conversion k; give each its
+    kind from the sequence, and fail where a conversion is missing, lacks a value or its input is not
+    the sequence's."""
     by_cycle = {c: v for kind, c, v in samples if kind == "cyc"}
     out = []
     for k, (kind, vin) in enumerate(seq):
         if k not in by_cycle:
             raise sm.MeasError("conversion %d was not printed" % k)
         vals = by_cycle[k]
-        if len(vals) != 4 or abs(vals[0] - vin) > 1e-5:
+        if len(vals) != 5 or abs(vals[0] - vin) > 1e-5:
             raise sm.MeasError("conversion %d: input %r is not the sequence's %g" % (k, vals[:1], vin))
         out.append((kind, k, vals))
     return out
@@ -37,6 +38,7 @@ def main():
     print("missed_points = %d" % main_pts["missed_points"])
     print("overload_error_mv = %.6g" % over["error_mv"])
     print("overload_missed = %d" % over["missed_points"])
+    print("out_cm_mv = %.4g" % sm.out_cm_mv(samples, ("point", "after")))
 
 
 if __name__ == "__main__":

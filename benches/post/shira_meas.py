@@ -2,11 +2,12 @@
 
 Each deck echoes one line per read-out, e.g.
 
-    SAMPLE <kind> <cycle> <vin_v> <dhi_v> <dlo_v> <vres_v>
+    SAMPLE <kind> <cycle> <vin_v> <dhi_v> <dlo_v> <vres_v> [<vocm_v>]
 
 where kind names the read-out's role (warm, pre, point, over, after, tone, start, ...), vin_v is the
 differential input the bench applied for that conversion, dhi_v and dlo_v are the decision outputs in
-volts and vres_v the differential residue read just before the next stage samples it. The functions
+volts and vres_v the differential residue read just before the next stage samples it; the residue
+bench adds vocm_v, the output common mode less vcm at the same instant. The functions
 below turn those lines into the figures the benches print as `name = number`. A missing, garbled or
 undecidable input raises MeasError: a figure is never made up.
 """
@@ -95,12 +96,26 @@ def residue_figures(samples, vdd, kinds=("point",)):
         raise MeasError("no samples of kind %s" % "/".join(kinds))
     worst, missed = 0.0, 0
     for _, _, vals in pts:
-        if len(vals) != 4:
-            raise MeasError("a residue sample needs vin dhi dlo vres, got %d values" % len(vals))
+        if len(vals) not in (4, 5):
+            raise MeasError("a residue sample needs vin dhi dlo vres [vocm], got %d values" % len(vals))
         _, err, miss = point_result(vals[0], vals[1], vals[2], vals[3], vdd)
         worst = max(worst, err)
         missed += int(miss)
     return {"error_mv": 1e3 * worst, "missed_points": missed, "npoints": len(pts)}
+
+
+def out_cm_mv(samples, kinds=("point",)):
+    """Worst |output common mode - vcm| in mV over the samples of the given kinds, from the fifth
+    value of their sample lines; a sample without it raises."""
+    pts = [s for s in samples if s[0] in kinds]
+    if not pts:
+        raise MeasError("no samples of kind %s" % "/".join(kinds))
+    worst = 0.0
+    for _, cyc, vals in pts:
+        if len(vals) != 5:
+            raise MeasError("conversion %d has no output common mode (vin dhi dlo vres vocm)" % cyc)
+        worst = max(worst, abs(vals[4]))
+    return 1e3 * worst
 
 
 def held_samples(samples, vdd, kind="tone"):
@@ -140,10 +155,11 @@ def sfdr_db(x, fund_bin):
     return 10.0 * math.log10(fund / spur)
 
 
-def startup_cycles(samples, vdd, limit_v=1e-3, kind="start"):
+def startup_cycles(samples, vdd, limit_v=1e-3, kind="start", hold=1):
     """Cycles until every later conversion is right: the first cycle from which each conversion has
     the ideal decision and a residue within limit_v of 2 Vin - D Vref. A run whose last conversion
-    is still wrong gives the number of cycles run plus one (never settled)."""
+    is still wrong, or whose final run of right conversions is shorter than hold (a bench that stops
+    once the figure is decided), gives the number of cycles run plus one (never settled)."""
     pts = sorted((s for s in samples if s[0] == kind), key=lambda s: s[1])
     if len(pts) < 4:
         raise MeasError("too few start-up samples: %d" % len(pts))
@@ -157,7 +173,7 @@ def startup_cycles(samples, vdd, limit_v=1e-3, kind="start"):
             first_good = cyc
         elif not ok:
             first_good = None
-    if first_good is None:
+    if first_good is None or pts[-1][1] - first_good + 1 < hold:
         return pts[-1][1] + 2
     return first_good
 

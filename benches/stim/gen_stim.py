@@ -27,9 +27,16 @@ def render(seq):
            "* conversion k (0..%d), its kind and differential input:" % (len(seq) - 1)]
     for k, (kind, v) in enumerate(seq):
         out.append("*   %2d %-6s %+.6f V" % (k, kind, v))
+    warm = sum(1 for kind, _ in seq if kind == "warm")
+    out.append(".csparam n_conv = %d" % len(seq))
+    out.append(".csparam n_warm = %d" % warm)
     for name, node, sign in (("Vsp", "vsp", 1), ("Vsn", "vsn", -1)):
+        # from zero with the supplies (sup0, t_ramp of the fixture), so the operating point is all zero
+        pts = pwl_points(seq, sign)
         out.append("%s %s 0 pwl(" % (name, node))
-        for t, v in pwl_points(seq, sign):
+        out.append("+ 0 {sup0*(vcm_in%+.9f)}" % pts[0][1])
+        out.append("+ {t_ramp} {vcm_in%+.9f}" % pts[0][1])
+        for t, v in pts[1:]:
             out.append("+ %gn {vcm_in%+.9f}" % (t, v))
         out.append("+ )")
     return "\n".join(out) + "\n"
