@@ -3,6 +3,8 @@
 #   make test                        CI's test command: unit tests, then signoff run on every config
 #   make bench B=NAME CORNER=typical one bench at one corner (add SAMPLES=4 for mismatch draws)
 #   make block B=comp CORNER=slow    one block bench (comp, switch) at one corner
+#   make crossings JOBS=3            comp, switch, loop and residue at the range crossings (not in CI)
+#   make layout                      the drawn OTA core into build/gds/ (make layout-png: doc/ota_core.png)
 SHELL := /bin/bash
 PYTHON ?= python3
 B ?= residue
@@ -11,7 +13,7 @@ SAMPLES ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit stim bench block signoff pending clean
+.PHONY: sim test unit stim bench block signoff pending clean crossings layout layout-png
 
 sim:
 	signoff sim signoff/shira.toml residue --corner typical
@@ -30,7 +32,17 @@ bench:
 block:
 	signoff sim benches/blocks.toml $(B) --corner $(CORNER)
 
-signoff:
+CROSSINGS := ss_cold_hi,ff_hot_lo,ff_hot_hi,sf_hot_lo,sf_cold_lo,fs_hot_lo,fs_cold_lo,ss_pass_bcs,ff_pass_wcs
+crossings:
+	signoff sim benches/crossings.toml loop comp switch residue --corner $(CROSSINGS) -j $(or $(JOBS),$(shell nproc)) --out build/crossings
+
+layout:
+	$${PYTHON_EXE:-python3} layout/ota_core.py
+
+layout-png: layout
+	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_ota.gds -rd cell=shira_ota -rd out=doc/ota_core.png
+
+signoff: layout
 	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:

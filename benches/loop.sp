@@ -15,7 +15,7 @@
 * frequencies the off switches' subthreshold leakage, real but irrelevant within a 24 ns phase, eats beta).
 * The boosted switches' boot caps of shira_sc are held at 0.8 vdd (their charge-shared level) the same way.
 * Operating-point check, printed before the AC runs: op_ok = 1 when both outputs are within 20 mV of vcm
-* and every cascode (and the tail) has vds - vdsat > 0 (sat_margin, the least of them; src_margin reports
+* and every cascode (and the tail) has vds above 0.1 V (sat_margin, the least of them; src_margin reports
 * the fold current sources, which the boosters hold at ~0.13 V by design). When op_ok = 0 the deck sets
 * dc_gain_db, pm_deg and swing_gain_db to 0, so the run fails its rows.
 * Load per side: the next stage's Cs and Cf (0.5 pF cap_cmim each) through ~150 Ohm rppd (its bootstrapped
@@ -120,14 +120,18 @@ if abs(v(outn)-vcmv) > oerr
   let oerr = abs(v(outn)-vcmv)
 end
 let out_err_mv = 1000*oerr
-let m1 = @n.xota.xmn2p.nsg13_lv_nmos[vds] - @n.xota.xmn2p.nsg13_lv_nmos[vdss]
-let m2 = @n.xota.xmn2n.nsg13_lv_nmos[vds] - @n.xota.xmn2n.nsg13_lv_nmos[vdss]
-let m3 = abs(@n.xota.xmp2p.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp2p.nsg13_lv_pmos[vdss])
-let m4 = abs(@n.xota.xmp2n.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp2n.nsg13_lv_pmos[vdss])
-let m5 = @n.xota.xmna1.nsg13_lv_nmos[vds] - @n.xota.xmna1.nsg13_lv_nmos[vdss]
-let m6 = abs(@n.xota.xmp1p.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp1p.nsg13_lv_pmos[vdss])
-let m7 = abs(@n.xota.xmt.nsg13_lv_pmos[vds]) - abs(@n.xota.xmt.nsg13_lv_pmos[vdss])
-* every cascode and the tail must be saturated (vds - vdsat > 0); the fold sources, whose drains the
+* drain-source voltages from node voltages, less 0.1 V, the Vds,sat that the weak- and
+* moderate-inversion sizing allows: an extracted netlist renumbers its devices, so their operating
+* points can't be read by name
+let vdsat_max = 0.1
+let m1 = v(outp) - v(xota.fnp) - vdsat_max
+let m2 = v(outn) - v(xota.fnn) - vdsat_max
+let m3 = v(xota.fpp) - v(outp) - vdsat_max
+let m4 = v(xota.fpn) - v(outn) - vdsat_max
+let m5 = v(xota.fnp) - vdsat_max
+let m6 = v(vdd) - v(xota.fpp) - vdsat_max
+let m7 = v(vdd) - v(xota.tl) - vdsat_max
+* every cascode and the tail must be saturated (margin above 0); the fold sources, whose drains the
 * boosters hold at ~0.13 V by design, are reported (src_margin) and not gated
 let mv = vector(5)
 let mv[0] = m1
@@ -148,7 +152,6 @@ if sat_margin < 0
   let op_ok = 0
 end
 let out_cm_err_mv = 1000*(ocm - vcmv)
-let ota_ua = 1e6*(@n.xota.xmt.nsg13_lv_pmos[ids] + @n.xota.xmp1p.nsg13_lv_pmos[ids] + @n.xota.xmp1n.nsg13_lv_pmos[ids])
 let idd_ua = -1e6*i(vdd)
 echo "node: outp $&v(outp) outn $&v(outn) xp $&v(xp) vcmi $&v(vcmi) cmfb $&v(cmfb) vbcm $&v(vbcm)"
 echo "node: fnp $&v(xota.fnp) fpp $&v(xota.fpp) gnp $&v(xota.gnp) gpp $&v(xota.gpp) tl $&v(xota.tl) vrefn $&v(vrefn) vrefp $&v(vrefp)"
@@ -170,15 +173,13 @@ let tmpv = v(xota.gpp)
 alter vro3 dc = $&tmpv
 let tmpv = v(xota.gpn)
 alter vro4 dc = $&tmpv
-print op_ok out_err_mv sat_margin src_margin out_cm_err_mv ota_ua idd_ua
+print op_ok out_err_mv sat_margin src_margin out_cm_err_mv idd_ua
 let tmp_op_ok = op_ok
 set c_op_ok = "$&tmp_op_ok"
 let tmp_sat_margin = sat_margin
 set c_sat_margin = "$&tmp_sat_margin"
 let tmp_out_cm_err_mv = out_cm_err_mv
 set c_out_cm_err_mv = "$&tmp_out_cm_err_mv"
-let tmp_ota_ua = ota_ua
-set c_ota_ua = "$&tmp_ota_ua"
 let tmp_idd_ua = idd_ua
 set c_idd_ua = "$&tmp_idd_ua"
 * ================= differential loop (antiphase probes) and common-mode loop (in phase)
@@ -302,7 +303,6 @@ alter vswn dc=0
 let op_ok = $c_op_ok
 let sat_margin = $c_sat_margin
 let out_cm_err_mv = $c_out_cm_err_mv
-let ota_ua = $c_ota_ua
 let idd_ua = $c_idd_ua
 let beta = $c_beta
 let t_db = $c_t_db
@@ -321,7 +321,7 @@ if op_ok = 0
   let pm_deg = 0
   let swing_gain_db = 0
 end
-print op_ok sat_margin out_cm_err_mv ota_ua idd_ua
+print op_ok sat_margin out_cm_err_mv idd_ua
 print beta t_db dc_gain_db pm_deg ugf_mhz loop_ugf_mhz cm_t_db cm_pm_deg boost_pm_deg boost_speed_ratio swing_gain_db
 .endc
 .end
