@@ -1,26 +1,168 @@
-# SHIRA review table
+SHIRA design review
+===================
 
-The project's own record of the design review of the plan (findings R1 to R12) and of the second
-review's cases (S1 to S3): for each, the run or test that shows it handled, and its state. Figures
-are from the schematic (transistors and kit passives with estimated wire loads), from `signoff sim`
-runs of the named bench at the named corner made while the first cut was built; the CI run of
-`signoff run signoff/shira.toml` gives the figures of record in the README. "open" means not shown
-yet or not met, and says why.
+The project's record of the design review: the findings on the plan (R1 to R12), the second review's
+cases (S1 to S3), and the second round on the model, logic, layout and CI time (M1 to M5, C1). Each
+row gives the failing case, its severity, the fix or the reason for none, the test or run that covers
+it, and its state. Severity is *high* where the case breaks a binding row or the stage's function,
+*medium* where it eats a row's margin or hides a fault from the benches, and *low* where it concerns
+a measurement or the record. Figures are from the schematic (transistors and kit passives with
+estimated wire loads) unless a row says "extracted" (the drawn OTA core), and name the run that made
+them.
 
-| id | finding (short) | fix in the design | shown by | state |
-|---|---|---|---|---|
-| R1 | one switch per side for Cs and Cf pins the output to the reference | four `shira_bootsw` in the stage (one a capacitor), four in the load | `residue`: function_typical, D = +-1 points within 10 mV (missed_points 0 at typical) | handled |
-| R2 | loop bench had no valid operating point | bench-only DC paths (1e12 H inductors) at the clock-set nodes; printed op check (op_ok, out_err_mv, sat_margin); op_ok = 0 zeroes dc_gain_db, pm_deg, swing_gain_db so the rows fail | `loop` prints op_ok = 1 at all four corners; a copy of the deck with a -50 mV CM offset printed op_ok = 0 and dc_gain_db = 0 (run once while designing, not a CI case) | handled |
-| R3 | comparators fired by p1e inverted kick the sampled node | clkc is an inverter on the q1e net itself (fires after the top-plate gate drive falls); comparators tap the input through their own switches | `residue` (CI run of 945349b): worst error at D = +-1 points against D = 0 points | handled: excess 0.04 mV typical, 0.16 slow, 0.06 slow_hot, 0.07 fast (worst D = +-1 point 0.18 mV at slow); the bench now gives three warm-up conversions after the supply ramp (the stage needs three at slow), so the first measured point is out of the start-up tail (0.06 mV at slow) |
-| R4 | residue bench never tested slewing or settling | each measured conversion preceded by one at the opposite end of full scale; the load decides and drives its own DAC, its Cf holds its sample | `residue` at slow_hot: error_mv 0.09 (CI run of 945349b); `tone` holds the other order, a large residue followed by an input of the same sign, which the residue bench lacks (it showed a feedback switch left on into p1 at slow: design notes) | handled |
-| R5 | loop figures were not the rows' quantities | `loop` prints beta, T (t_db) and A = T/beta (dc_gain_db) below the dominant pole; balanced probes in antiphase (pm_deg) and in phase (cm_pm_deg) | `loop` prints beta, t_db, dc_gain_db at every corner | open in part: the loop measurement lives in the deck's control section and has no known-answer test of its own yet |
-| R6 | cascodes in triode at the swing ends at slow_hot | Vds,sat sized for 85 C; boosted NMOS fold at ~0.13 V | `loop` swing_gain_db: 89.2 dB slow, 79.1 dB slow_hot (>= 78); `residue` slow_hot error_mv 0.09 (CI run of 945349b) | handled |
-| R7 | OTA open loop in p1 rails on offset or over-range | outputs reset to vcm in p1 (`shira_sc`); +-0.6 V over-range points followed by mid-scale ones | `residue` overload_error_mv (CI run of 945349b): 0.021 mV typical, 0.065 slow, 0.026 slow_hot, 0.019 fast; `mismatch` residue_error_mv up to 5.8 mV in 40 samples at slow (18.6 mV before the feedback switch's boost circuit was fixed) (the OTA's offset under mismatch, times ~1/beta: an offset of the residue, well inside the +-125 mV that the next stage's redundancy takes) | handled |
-| R8 | beta 0.45 was a best case | beta taken from the netlist by `loop` | `loop` beta 0.25 to 0.32 (lower than the plan's 0.40, from the input pair's ~0.4 pF); f_u 260 MHz at slow_hot, beta f_u >= 83 MHz against the 67 MHz budget | handled (beta lower than planned, budget still met) |
-| R9 | load tally left out wcs caps and the OTA's own output | load ~2 pF per side in `loop`; OTA ~1.0 mA | `residue` power_mw 1.64 at typical; `loop` ugf_mhz 330 typical, 260 slow_hot | handled |
-| R10 | CI time had no budget | cycle counts per bench (residue 33, tone 40, startup 25, mismatch 23); CI prints each bench's wall time | measured (CI run of 945349b): about 20 to 22 s per 50 ns cycle of the whole stage with its load (~570 MOS, PSP) on one core with 8 runs in parallel, against the plan's 5 s | open: 4x over the plan's cycle budget; CI takes about 77 minutes on 8 cores (see README) |
-| R11 | bootstrapped-switch stress at fast with over-range | Abo-Gray style protection in `shira_bootsw`; `residue` prints stress_v over its run, over-range included | `residue` stress_v (CI run of 945349b): 1.31 V typical (vdd 1.2), 1.21 V slow (1.08), 1.19 V slow_hot (1.08), 1.42 V fast (1.32) | open: over vdd by 0.1 V at fast, in short transients at the clock edges (the phase buffer's own outputs overshoot to ~1.35 V there) |
-| R12 | the 13-point grid could not fail residue_range | `mismatch` also reads the residue at each found threshold +-1 mV; missed_points counts wrong decisions and residues over 10 mV off | `mismatch` (40 samples at slow, CI run): residue_peak_mv at most 341 (row 500), threshold_error_mv at most 42.5 (row 60); unit tests of the post scripts | handled |
-| S1 | plain switches at mid-supply barely conduct at 1.08 V, slow, cold | feedback and vcm DAC switches bootstrapped (Vgs ~0.8 vdd); TGs kept only where caps are small or accuracy is not needed (comparator SC network, CMFB refresh, output reset), each sized for slow | `switch` fbron_ohm 180 at slow, and fb_gate_off_v 3 mV at slow (the boosted gates off 3 ns after q2 falls with the outputs at vcm +- 0.25 V; 1.57 V before the boost circuits' pull-downs were made to win); `residue` at slow error_mv 0.18 (CI run of 945349b); comparator thresholds correct at slow in `comp` | handled; the comparator network's settling at slow is shown only through its thresholds |
-| S2 | residue read 0.5 ns after the next stage has sampled it | every residue read at 48.4 ns of the conversion, before p2e falls at 48.5 ns; the model's t_amp must use the same instant (written into the model's pending row) | `residue`, `tone`, `startup`, `mismatch` decks (read time in each) | handled for the benches; the model is not built yet |
-| S3 | the start-up row could pass with a dead OTA | `startup` alternates +0.4 and -0.4 V (ideal residues +-0.3 V, D = +-1) and counts a conversion right only with the ideal decision and a residue within 1 mV | `startup` cycles 2 to 3 at typical, slow, fast; unit test `test_startup_dead_stage_is_never_settled` | handled |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 24 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - R1
+     - one switch per side feeds both Cs and Cf, so in p2 the output is pinned to the reference
+     - high
+     - four ``shira_bootsw`` in the stage, one a capacitor, and four in the load
+     - ``residue``: function and function_typical (missed_points 0 at every corner)
+     - handled
+   * - R2
+     - the loop bench has no valid operating point (floating capacitor nodes rail the outputs)
+     - high
+     - bench-only DC paths (1e12 H) at the nodes that the clocking sets; printed check op_ok (outputs
+       within 20 mV of vcm, every cascode saturated), and op_ok = 0 zeroes the gain and margin figures
+     - ``loop`` prints op_ok = 1 at every corner; a copy of the deck with a -50 mV CM offset printed
+       op_ok = 0 (run once while designing, not a CI case)
+     - handled
+   * - R3
+     - comparators fired by p1e inverted kick the sampled node before the top plates are off
+     - high
+     - comparator clock from the top-plate gate drive (q1e), inverted; comparators tap the input through
+       their own switches
+     - ``residue``: worst error at D = +-1 points against D = 0 points
+     - handled: excess @R3@
+   * - R4
+     - the residue bench never slews or settles (each DC point starts near its answer)
+     - high
+     - each measured conversion follows one at the opposite end of full scale; the load decides and
+       drives its own DAC, its Cf holds its sample
+     - ``residue`` at slow_hot; ``tone`` (large residue followed by a same-sign input)
+     - handled: slow_hot error_mv @R4@
+   * - R5
+     - the loop figures are not the rows' quantities (T in place of A, one probe mixing DM and CM)
+     - medium
+     - ``loop`` prints beta, T and A = T/beta below the dominant pole, with balanced probes in antiphase
+       (pm_deg) and in phase (cm_pm_deg); the measurement is one script, ``benches/loop_measure.ngs``
+     - ``tests/test_loop_measure.py``: a closed-form two-pole loop and a one-pole CM loop measured by
+       the same script within 0.5 dB, 1 deg and 2% of frequency; copies with a probe or injection of the
+       pair in phase, a voltage ratio of the wrong sign, or 2 beta, miss the known answer
+     - handled; the boost-loop return ratio has no known-answer test of its own
+   * - R6
+     - cascodes in triode at the swing ends at slow_hot (Vdsat grows with temperature)
+     - high
+     - Vds,sat sized for 85 C; boosted NMOS fold held at ~0.13 V
+     - ``loop`` swing_gain_db at every corner; ``residue`` at slow_hot
+     - handled: @R6@
+   * - R7
+     - the OTA is open loop in p1 and rails on offset or over-range
+     - medium
+     - outputs reset to vcm in p1; +-0.6 V over-range points followed by mid-scale ones
+     - ``residue`` overload_error_mv; ``mismatch`` residue_error_mv
+     - handled: @R7@
+   * - R8
+     - beta of 0.45 was a best case
+     - medium
+     - beta taken from the netlist by ``loop``
+     - ``loop`` beta and unity-gain frequency at every corner
+     - handled: beta 0.25 to 0.32, below the planned 0.40 (the input pair adds ~0.4 pF a side); beta f_u
+       still at least 83 MHz at slow_hot against the 67 MHz settling budget
+   * - R9
+     - the load tally left out the wcs caps and the OTA's own output
+     - medium
+     - load of ~2 pF per side in ``loop``; OTA at ~1.0 mA
+     - ``residue`` power_mw at typical; ``loop`` ugf_mhz
+     - handled: @R9@
+   * - R10
+     - CI time had no budget (40 whole-stage mismatch samples)
+     - medium
+     - a core-second budget for the whole of ``.ci/run`` (finding C1); each bench's cycles cut to what
+       its figures need
+     - ``.ci/run`` prints each bench's core-seconds and the sum
+     - @R10@
+   * - R11
+     - bootstrapped-switch stress over vdd at fast with over-range input
+     - medium
+     - Abo-Gray style protection in ``shira_bootsw``; ``residue`` prints stress_v over the run
+     - ``residue`` stress_v at fast; the ``switch`` block bench's per-device s_m* figures; a scratch
+       whole-stage run at fast with the switch's nodes saved (design notes)
+     - open: @R11@
+   * - R12
+     - the 13-point grid can't fail residue_range; the function row hangs on the sign of a 0.1 mV error
+     - medium
+     - ``mismatch`` reads the residue at each found threshold +-1 mV; missed_points counts wrong
+       decisions and residues more than 10 mV off
+     - ``mismatch`` residue_peak_mv (40 samples at slow); unit tests of the post scripts
+     - handled: @R12@
+   * - S1
+     - plain switches at mid-supply barely conduct at 1.08 V, slow, cold
+     - high
+     - feedback and vcm DAC switches bootstrapped; plain TGs only where caps are small or accuracy is
+       not needed, each sized for slow
+     - ``switch`` fbron_ohm and fb_gate_off_v at slow; ``residue`` at slow
+     - handled: fbron_ohm 180 at slow, fb_gate_off_v 3 mV; residue error at slow @S1@
+   * - S2
+     - the residue is read after the next stage has sampled it
+     - high
+     - every read at 48.4 ns of the conversion, before p2e falls at 48.5 ns
+     - ``residue``, ``tone``, ``startup``, ``mismatch`` decks (read time in each)
+     - handled for the benches; the model (not built yet) must read at the same instant
+   * - S3
+     - the start-up row can pass with a dead OTA
+     - high
+     - ``startup`` alternates +-0.4 V (ideal residues +-0.3 V, D = +-1) and counts a conversion right
+       only with the ideal decision and a residue within 1 mV
+     - ``startup`` cycles at every corner; unit test of a dead stage
+     - handled: @S3@
+   * - C1
+     - the CI budget can't be met by the tolerance alone
+     - medium
+     - each deck at the loosest tolerance that keeps its figures; fewer whole-stage cycles: the mismatch
+       threshold search on the comparators in their stage context, start-up that ends once decided
+     - ``.ci/run`` core-seconds; the tolerance runs in the design notes
+     - @C1@
+   * - M1
+     - an ideal model passes the model agreement row (settling and offsets are invisible at the read
+       instant)
+     - high
+     - ``model_fit`` also compares three earlier instants of the amplify phase; the residue offset from
+       its own deck; a test with an ideal model
+     - not built yet
+     - open: the model is not built yet
+   * - M2
+     - the overlap-add can't clip and the back-end word wraps at +Vref
+     - high
+     - the ideal back-end clamps its word to 0..511
+     - not built yet (``logic`` cases at +-Vref and +-1.4 Vref)
+     - open: the logic is not built yet
+   * - M3
+     - boost-loop stability on the extracted core seemed unmeasurable
+     - low
+     - none needed: the loop bench's node injections and replica booster need only node access, so the
+       probed nets keep their labels in the drawn core
+     - ``loop`` boost_pm_deg and boost_speed_ratio on the extracted core at every corner
+     - @M3@
+   * - M4
+     - a self-checking logic bench that rebuilds its expectation with the same latency can't see an
+       off-by-one; unknowns after reset
+     - high
+     - independent 10-bit quantisation, valid flag, reset of the back-end model, input delays in the
+       flow
+     - not built yet (``logic`` failures; the logic fault)
+     - open: the logic is not built yet
+   * - M5
+     - the .noise estimate comes out low if integrated only to the loop's -3 dB frequency
+     - medium
+     - integrate from 1 kHz to at least 20 beta f_u with the switch noise, referred to the residue,
+       called an estimate
+     - not built yet (``model`` printed noise)
+     - open: the model is not built yet

@@ -68,13 +68,13 @@ of 85.
 - Whole-stage transient (stage, its next stage as load, about 570 PSP transistors): about 20 to 22 s
   of one core per 50 ns cycle in the CI run (residue 33 cycles in ~715 s, tone 40 in ~890 s, a
   mismatch sample of 23 in ~470 s, runs in parallel on 8 cores), against the plan's budget of 5 s:
-  the cycle budget is not met (docs/review.md, R10).
+  the cycle budget is not met (doc/design_review.rst, R10).
 - CI wall time on 8 cores: 4597 s, about 77 minutes (unit tests, then signoff: 65 min for the benches,
   ~12 min for the planted fault's rerun of the residue bench), most of it in the 40 mismatch samples
   (23 conversions each), which push CI past an hour.
 - Other figures of the same runs (schematic): bootstrapped-switch stress_v 1.31 V typical, 1.21 V
   slow, 1.19 V slow_hot, 1.42 V fast (over vdd at every corner, in edge transients: open in
-  docs/review.md, R11); overload_error_mv at most 0.065; loop beta 0.25 to 0.32 and OTA unity-gain
+  doc/design_review.rst, R11); overload_error_mv at most 0.065; loop beta 0.25 to 0.32 and OTA unity-gain
   frequency 260 MHz at slow_hot.
 
 ## Set-up and use
@@ -100,5 +100,5 @@ met or not built yet, which CI prints.
 - `signoff/shira.toml`: cells, benches and planted faults; `signoff/shira.limits.toml`: the locked
   limits (a byte-equal copy of the specification's lock); `signoff/pending`: what is open.
 - `tests/`: unit tests of the post scripts; `tests/faults/`: planted faults (patches applied to a copy).
-- `docs/review.md`: the design review findings and what shows each handled; `docs/design-notes.md`:
+- `doc/design_review.rst`: the design review findings and what shows each handled; `doc/design-notes.md`:
   design failures met, with cause and fix.

@@ -130,3 +130,44 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
 - A clean-clone CI with only the system's Python on PATH stopped at once: Debian's Python refuses
   `pip install` outside a virtual environment (PEP 668). Fix: `.ci/run` retries with
   `--break-system-packages` (CI runs on a throw-away machine).
+
+## Bootstrapped-switch stress at fast (R11, open)
+- Failure: stress_v 1.42 V at fast (vdd 1.32 V) against the plan's rule that no terminal pair of a
+  bootstrapped-switch device exceeds vdd. Located with a scratch whole-stage run at fast (inputs 0,
+  +-0.6 and +-0.5 V differential, 20 ps steps, the four input switches' nodes saved; the deck was not
+  kept) and with the `switch` block bench's per-device figures (`make block B=switch CORNER=fast`:
+  XM9 and XM6b 1.41 V, XM5 and XM6a 1.39 V, XM4 1.35 V, XM3 and XM13 1.34 V, XM10 1.33 V).
+- Three terminal pairs set it, each at a clock edge:
+  - turn-on, XM4 gate-drain (p - g), 1.42 V: q1's rising edge kicks p to 1.38 V through XM5's and
+    XM6a's gate overlap while g dips 20 mV below vss. Above vdd + 50 mV for at most 16 ps an edge.
+  - turn-off, XM9 and XM6b gate-source (g - bb), 1.41 V: XM7 pulls the bottom plate down faster than
+    the gate follows through the 0.4u XM4 and the shielded discharge path (XM13's source, x, can't
+    fall below bb, so XM13 conducts only once bb has fallen). Above vdd + 50 mV for up to 92 ps an edge.
+  - turn-on, XM5 and XM6a (ck - p, ck - bb), 1.39 V: the gate's charge comes partly out of the floating
+    cap pair and bb, with p, undershoots vss by up to 70 mV. Above vdd + 50 mV for up to 144 ps.
+- Tried on the block bench at fast: XM7 0.7u lowers g - bb to 1.345 V but leaves the gate at 92 mV
+  1 ns after turn-off (25 mV with 1u), which is worse at slow; XM4 0.6u moves XM5 and XM6a to 1.42 V;
+  XM13 4u or XM10 1u change nothing by more than 10 mV. Not fixed: every pair is a coupling transient
+  of the 100 ps clock edges, and no single size moves them all under vdd. Whether 1.42 V for tens of
+  picoseconds is harmless to the sg13_lv oxide needs the kit's reliability limits, which are not in
+  the kit's text files on this machine, so it is not claimed.
+
+## Settling tail and start-up common mode (slow, schematic)
+- Seen: after the main settling the residue of +-0.5 V still creeps by about 45 uV over the last
+  4.4 ns of p2 and ends 0.17 to 0.18 mV beyond 2 Vin - D Vref; the output CM is 113, 61, 33, 18, 10
+  and 6 mV above vcm at the read instant of conversions 3 to 8 after the supply ramp.
+- Found with a scratch deck at slow (alternating +-0.5 V, 0.05 ns steps, the stage's CM, bias and
+  reference nodes saved; runs compared at conversions 7 and 8, in steady state):
+  - references: 0.5 Ohm in place of the bench's 50 Ohm moved the creep from 44.5 to 42 uV. The
+    reference error at the read instant is 0.2 uV; it is 0.8 mV at 30 ns.
+  - boost loops: twice the boosters' compensation cap (slower boost loops) moved the creep from
+    about 46 to 44 uV. A boost doublet would grow when the boost loops slow, so it is not one.
+  - common mode: the output CM is not steady within p2. It rises by about 11 mV from 30 ns to the read
+    instant (1.8 mV over the last 4.4 ns), with the CMFB's control node rising 1.1 mV over the same
+    4.4 ns, and the differential creep follows the residue's sign (+44 uV for +0.5 V, -45 uV for
+    -0.5 V): the CM drift turns into a differential error through the unequal operating points of the
+    two output sides (+-0.25 V). The bias lines move by only 33 uV in that time.
+- Size: about 45 uV of creep and 0.18 mV of static excess at the read instant, inside the 1.0 mV
+  residue row and the plan's 0.2 mV settling share. Not changed; the residue bench now prints the
+  output CM at the read instant. An attempt to hold the bias lines with 200 pF and .ic values broke
+  the operating point and is not counted.
