@@ -5,6 +5,7 @@
 #   make block B=comp CORNER=slow    one block bench (comp, switch) at one corner
 #   make crossings JOBS=3            comp, switch, loop and residue at the range crossings (not in CI)
 #   make layout                      the drawn OTA core into build/gds/ (make layout-png: doc/ota_core.png)
+#   make extract                     its extracted netlists, fingers merged, into build/extracted/
 SHELL := /bin/bash
 PYTHON ?= python3
 B ?= residue
@@ -13,9 +14,9 @@ SAMPLES ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit stim bench block signoff pending clean crossings layout layout-png
+.PHONY: sim test unit stim bench block signoff pending clean crossings layout layout-png extract
 
-sim:
+sim: extract
 	signoff sim signoff/shira.toml residue --corner typical
 	@vdd=$$(awk '/^.param vdd=/{sub(/.*=/,"");print;exit}' build/signoff/shira.sim.residue/spec/residue/typical/run.sp); \
 	$(PYTHON) benches/post/table.py build/signoff/shira.sim.residue/spec/residue/typical $$vdd
@@ -26,7 +27,7 @@ unit:
 stim:
 	$(PYTHON) benches/stim/gen_stim.py
 
-bench:
+bench: extract
 	signoff sim signoff/shira.toml $(B) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES),)
 
 block:
@@ -39,10 +40,17 @@ crossings:
 layout:
 	$${PYTHON_EXE:-python3} layout/ota_core.py
 
+# the core's netlist as signoff extracts it, its fingers merged (layout/merge_fingers.py) for the
+# whole-stage transients of signoff/shira.toml
+DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb
+extract: layout
+	signoff extract signoff/ota.toml $(DRAWN)
+	$(PYTHON) layout/merge_fingers.py $(patsubst %,build/extracted/%.spice,$(DRAWN))
+
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_ota.gds -rd cell=shira_ota -rd out=doc/ota_core.png
 
-signoff: layout
+signoff: extract
 	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:

@@ -1,5 +1,5 @@
 * SHIRA bench sources: supplies, references, phases and the 50 ohm input resistors of the stage,
-* included by benches/stage_fixture.sp and by the mismatch threshold deck (benches/mismatch_comp.sp).
+* included by benches/stage_fixture.sp and by the mismatch threshold deck (benches/mismatch_search.sp).
 * The including deck supplies the input sources at nodes vsp and vsn, and sets the parameters sup0 and
 * t_ramp: supplies and references start at sup0 times their value and reach it at t_ramp (sup0 = 1 for
 * a steady supply). With sup0 = 0 and the inputs ramped alike, every source is zero at t = 0 and the

@@ -1,7 +1,10 @@
 """Prints the README's table of results, a row per specification row and a column per corner, from the
 values.csv that `signoff run` leaves (build/signoff/shira/spec/values.csv by default).
 
-    python3 scripts/results_table.py [VALUES_CSV] [PENDING]
+    python3 scripts/results_table.py [VALUES_CSV] [PENDING] [--also LIMITS VALUES_CSV]...
+
+--also adds the rows of another configuration's limits file from its own values.csv (the drawn OTA
+core's signoff/ota.limits.toml). The netlist column gives signoff's word for what each row simulated.
 
 Each cell is the worst value of its row at that corner (the largest for a row with a max, the least for
 a row with a min); mismatch rows say how many samples they hold. A row with no value prints "not built"
@@ -18,7 +21,7 @@ LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff
 
 
 def spec_rows(path):
-    """(name, figure, bound text, unit, stretch) of each [[spec]] in the limits file, in order."""
+    """(name, figure, bound text, unit, stretch) of each [[spec]] in a limits file, in order."""
     rows, cur = [], None
     for line in open(path):
         line = line.strip()
@@ -39,9 +42,9 @@ class TableError(Exception):
     """values.csv can't give the table."""
 
 
-def read_values(path):
+def read_values(path, netlists=None):
     """{row: {corner: [values]}} from signoff's values.csv; a sample's place (slow sample 3) counts
-    for its corner."""
+    for its corner. The netlist words of each row go into netlists, when given."""
     got = {}
     with open(path) as f:
         reader = csv.DictReader(f)
@@ -58,13 +61,16 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise TableError("value %r of row %s at %s is not a number" % (rec["value"], rec["row"], where))
             got.setdefault(rec["row"], {}).setdefault(corner, []).append(val)
+            if netlists is not None:
+                netlists.setdefault(rec["row"], set()).add(rec.get("netlist") or "?")
     return got
 
 
-def table(got, rows, pend):
+def table(got, rows, pend, netlists=None):
     """The markdown lines of the table."""
-    out = ["| row | limit | " + " | ".join(CORNERS) + " | unit |",
-           "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    netlists = netlists or {}
+    out = ["| row | limit | " + " | ".join(CORNERS) + " | unit | netlist |",
+           "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name, figure, bound, unit, stretch in rows:
         cells = []
         worst_is_max = bound.startswith("<=")
@@ -81,20 +87,35 @@ def table(got, rows, pend):
                         for n in same)
             cells = ["not built" if built else "not measured"] + [""] * (len(CORNERS) - 1)
         label = name + (" (stretch)" if stretch else "")
-        out.append("| %s | %s | %s | %s |" % (label, bound, " | ".join(cells), unit))
+        netlist = ", ".join(sorted(netlists.get(name, ())))
+        out.append("| %s | %s | %s | %s | %s |" % (label, bound, " | ".join(cells), unit, netlist))
     return out
 
 
 def main():
-    values = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/shira/spec/values.csv"
-    pending = sys.argv[2] if len(sys.argv) > 2 else "signoff/pending"
+    args = sys.argv[1:]
+    also = []
+    while "--also" in args:
+        i = args.index("--also")
+        if len(args) < i + 3:
+            print("results_table: --also takes a limits file and a values.csv", file=sys.stderr)
+            sys.exit(1)
+        also.append((args[i + 1], args[i + 2]))
+        del args[i:i + 3]
+    values = args[0] if len(args) > 0 else "build/signoff/shira/spec/values.csv"
+    pending = args[1] if len(args) > 1 else "signoff/pending"
+    netlists = {}
     try:
-        got = read_values(values)
+        got = read_values(values, netlists)
+        rows = spec_rows(LIMITS)
+        for limits, more in also:
+            got.update(read_values(more, netlists))
+            rows += spec_rows(limits)
         pend = open(pending).read()
     except (OSError, TableError) as e:
         print("results_table: %s" % e, file=sys.stderr)
         sys.exit(1)
-    print("\n".join(table(got, spec_rows(LIMITS), pend)))
+    print("\n".join(table(got, rows, pend, netlists)))
 
 
 if __name__ == "__main__":

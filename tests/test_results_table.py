@@ -63,3 +63,33 @@ def test_missing_or_headless_input_fails(tmp_path):
     (tmp_path / "empty.csv").write_text("")
     r = subprocess.run([sys.executable, script, str(tmp_path / "empty.csv")], capture_output=True, text=True)
     assert r.returncode != 0
+
+
+def test_netlist_column_and_second_configuration(tmp_path):
+    main = write(tmp_path, ["sfdr,typical,91.3,dB,schematic"])
+    other = tmp_path / "ota_values.csv"
+    other.write_text("row,where,value,unit,netlist\nota_alone_gain,slow_hot,81.8,dB,layout\n"
+                     "ota_alone_gain,typical,86.5,dB,layout\n")
+    limits = tmp_path / "ota.limits.toml"
+    limits.write_text('[[spec]]\nname = "ota_alone_gain"\nfigure = "ota.dc_gain_db"\nmin = 78\nunit = "dB"\n')
+    pend = tmp_path / "pending"
+    pend.write_text("")
+    script = os.path.join(ROOT, "scripts", "results_table.py")
+    r = subprocess.run([sys.executable, script, main, str(pend), "--also", str(limits), str(other)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    assert cell(lines, "ota_alone_gain", "slow_hot") == "81.8"
+    assert lines[-1].rstrip().endswith("| dB | layout |")
+    assert next(l for l in lines if l.startswith("| sfdr ")).rstrip().endswith("| schematic |")
+
+
+def test_second_configuration_missing_fails(tmp_path):
+    script = os.path.join(ROOT, "scripts", "results_table.py")
+    main = write(tmp_path, ["sfdr,typical,91.3,dB,schematic"])
+    r = subprocess.run([sys.executable, script, main, "--also", str(tmp_path / "x.toml")],
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    r = subprocess.run([sys.executable, script, main, "signoff/pending", "--also", str(tmp_path / "x.toml"),
+                        str(tmp_path / "none.csv")], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode != 0

@@ -1,0 +1,106 @@
+"""Merges the parallel fingers of each transistor in a netlist that Magic extracted.
+
+    python3 layout/merge_fingers.py build/extracted/CELL.spice [...]
+
+Magic writes one PSP instance for every finger, so the drawn OTA core has 390 transistors where its
+schematic has 57, and the whole-stage transients run 1.5 times slower for it. Fingers that share gate,
+bulk, the same pair of source and drain nets, model, width and length are one transistor: they become
+one instance with m = their count, and the mean of their junction areas and perimeters, so the total
+junction is kept. Capacitors and every other line are copied as they are. Each CELL.spice gives
+CELL.merged.spice beside it.
+"""
+import os
+import re
+import sys
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_(?:nmos|pmos))\s+(.*)$")
+JUNCTION = ("ad", "pd", "as", "ps")
+
+
+class MergeError(Exception):
+    """The netlist can't be merged."""
+
+
+def value(text):
+    """A SPICE number with an engineering suffix."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise MergeError("not a number: %r" % text)
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+
+def params(text):
+    out = {}
+    for word in text.split():
+        if "=" not in word:
+            raise MergeError("not a parameter: %r" % word)
+        key, val = word.split("=", 1)
+        out[key.lower()] = val
+    return out
+
+
+def merge(lines):
+    """The lines of the merged netlist."""
+    groups, order, out = {}, [], []
+    for line in lines:
+        match = MOS.match(line.strip())
+        if not match:
+            out.append(line.rstrip("\n"))
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        p = params(rest)
+        if "w" not in p or "l" not in p:
+            raise MergeError("%s has no w or l" % name)
+        value(p["w"]), value(p["l"])
+        count = int(value(p.get("m", "1")))
+        ends = tuple(sorted((drain, source)))
+        key = (model, gate, bulk, ends, p["w"], p["l"], p.get("ng", "1"), p.get("pre_layout", "0"))
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": (drain, gate, source, bulk), "m": 0,
+                           "sums": dict.fromkeys(JUNCTION, 0.0)}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        group["m"] += count
+        for j in JUNCTION:
+            group["sums"][j] += value(p.get(j, "0")) * count
+    lines_out = []
+    for item in out:
+        if isinstance(item, str):
+            lines_out.append(item)
+            continue
+        model, gate, bulk, ends, w, l, ng, pre = item
+        group = groups[item]
+        drain, _, source, _ = group["nodes"]
+        junction = " ".join("%s=%.6g" % (j, group["sums"][j] / group["m"]) for j in JUNCTION)
+        lines_out.append("%s %s %s %s %s %s %s w=%s l=%s ng=%s m=%d pre_layout=%s" % (
+            group["name"], drain, gate, source, bulk, model, junction, w, l, ng, group["m"], pre))
+    return lines_out
+
+
+def main():
+    if len(sys.argv) < 2:
+        print("merge_fingers: give the extracted netlists", file=sys.stderr)
+        sys.exit(2)
+    for path in sys.argv[1:]:
+        if path.endswith(".merged.spice"):
+            continue
+        try:
+            with open(path) as f:
+                lines = f.readlines()
+            if not any(MOS.match(line.strip()) for line in lines):
+                raise MergeError("no transistor in %s" % path)
+            merged = merge(lines)
+        except (OSError, MergeError) as error:
+            print("merge_fingers: %s" % error, file=sys.stderr)
+            sys.exit(1)
+        target = os.path.splitext(path)[0] + ".merged.spice"
+        with open(target, "w") as f:
+            f.write("\n".join(merged) + "\n")
+        count = sum(1 for line in merged if MOS.match(line.strip()))
+        print("merge_fingers: %s, %d transistors" % (target, count))
+
+
+if __name__ == "__main__":
+    main()

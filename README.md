@@ -26,6 +26,8 @@ top-plate, feedback, reset and DAC switches; the mid-supply feedback and vcm swi
 `shira_ota` with `shira_boost_n` and `shira_boost_p` (two each), `shira_cmfb` (switched-capacitor),
 `shira_bias`, `shira_comp` (SC thresholds, dynamic latch, SR latch), `shira_dacctl`, `shira_phbuf`;
 parents `shira_stage` (the IP) and `shira_load` (the next stage's sampling network, a bench load).
+The OTA with its four boosters and the CMFB are drawn (`layout/ota_core.py`), and every bench of the
+stage simulates that core extracted from its layout.
 
 ## Results
 
@@ -80,25 +82,36 @@ of 85.
 ## Set-up and use
 
 Tools the project needs, found on the machine's PATH: `signoff` (the project's sign-off), `ngspice`
-(45, with the OSDI models of IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`), Python 3 and GNU make. `.ci/run`
-installs the rest (pytest).
+(45, with the OSDI models of IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`), KLayout with its Python module
+(`$PYTHON_EXE`, for the layout script and IHP's PCells), Python 3 and GNU make. `.ci/run` installs the
+rest (pytest, and KLayout's Python module where it is missing).
 
-    make sim     # the main job: residue bench at typical, its 13 points printed (Vin, D, Vres, error)
-    make test    # the tests: unit tests, then `signoff run` on every configuration in signoff/
+    make sim     # the main job: residue bench at typical, its 13 points printed (Vin, D, Vres, error, CM)
+    make test    # the tests: unit tests, the layout, then `signoff run` on every configuration in signoff/
 
 `make bench B=NAME CORNER=typical` runs one bench at one corner (`SAMPLES=4` adds mismatch draws);
-`make block B=comp CORNER=slow` runs a block bench (`comp`, `switch`; configuration `benches/blocks.toml`).
+`make block B=comp CORNER=slow` runs a block bench (`comp`, `switch`; configuration `benches/blocks.toml`);
+`make layout` draws the OTA core into `build/gds/` and `make layout-png` renders `doc/ota_core.png`;
+`make crossings JOBS=3` runs the comp, switch, loop and residue benches at the range crossings
+(`benches/crossings.toml`, outside CI, about 8,200 core-seconds; results in `doc/crossings.md`).
 `signoff run signoff/shira.toml` ends with its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not
 met or not built yet, which CI prints.
 
 ## Layout of the repository
 
-- `cells/`: the blocks; `benches/`: ngspice decks (`residue`, `loop`, `startup`, `mismatch`, `tone`,
-  and the block benches `comp`, `switch`), the shared whole-stage fixture, the stimulus generator
+- `cells/`: the blocks; `layout/`: the OTA core's layout script and its PNG renderer; `benches/`:
+  ngspice decks (`residue`, `loop` with its measurement script `loop_measure.ngs`, `startup`, `tone`,
+  the two decks of the `mismatch` command bench and its script `mismatch.py`, and the block benches
+  `comp`, `switch`), the shared whole-stage fixture and sources, the stimulus generator
   (`benches/stim/`) and the post scripts that turn sample lines into figures (`benches/post/`).
-- `signoff/shira.toml`: cells, benches and planted faults; `signoff/shira.limits.toml`: the locked
-  limits (a byte-equal copy of the specification's lock); `signoff/pending`: what is open.
-- `tests/`: unit tests of the post scripts; `tests/faults/`: planted faults (patches applied to a copy).
-- `doc/design_review.rst`: the design review findings and what shows each handled; `doc/design-notes.md`:
-  design failures met, with cause and fix.
+- `signoff/shira.toml`: cells (the OTA core from its layout), benches and planted faults;
+  `signoff/ota.toml`: the drawn core alone (DRC, LVS, its extracted gain, a layout fault);
+  `signoff/*.limits.toml`: the locked limits (byte-equal copies of the specification's lock);
+  `signoff/pending`: what is open.
+- `tests/`: unit tests of the project's measurements; `tests/cases/`: test inputs the project writes
+  (the loop measurement's known-answer circuit); `tests/faults/`: planted faults (patches applied to a
+  copy).
+- `doc/design_review.rst`: the design review findings, each with its run or test and its state;
+  `doc/design-notes.md`: design failures met, with cause and fix; `doc/crossings.md`: the range
+  crossings; `doc/ota_core.png`: the drawn core.

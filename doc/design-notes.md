@@ -168,6 +168,91 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
     -0.5 V): the CM drift turns into a differential error through the unequal operating points of the
     two output sides (+-0.25 V). The bias lines move by only 33 uV in that time.
 - Size: about 45 uV of creep and 0.18 mV of static excess at the read instant, inside the 1.0 mV
-  residue row and the plan's 0.2 mV settling share. Not changed; the residue bench now prints the
+  residue row and the plan's 0.2 mV settling share. On the extracted OTA core (the same scratch deck,
+  the core from its layout): 41 and 38 uV of creep at conversions 7 and 8, 0.18 to 0.20 mV of excess,
+  and the same CM rise (1.6 to 1.7 mV over the last 4.4 ns). Not changed; the residue bench now prints the
   output CM at the read instant. An attempt to hold the bias lines with 200 pF and .ic values broke
   the operating point and is not counted.
+
+## Bench start and CI time
+- Operating point through the transient fallback: the inputs sat at vcm and the bias currents at 20 uA
+  while the supplies were at zero, so gmin and source stepping failed ("Transient op started"). Fix:
+  every source ramps from zero with the supplies (`benches/stage_sources.sp`), the tone input through a
+  ramped B-source, so the operating point is the zero solution; the mismatch command treats the
+  fallback message as a failed run.
+- The tone deck failed at first: ngspice's parameter expressions have no `pi`. Fix: the number.
+- Tolerance, each deck against itself at reltol 1e-4 (`signoff sim` of a copy of the deck with only
+  its `.option` line changed; CPU seconds are user plus system on a shared machine):
+
+  | deck | corner | reltol | figure | CPU s |
+  |---|---|---|---|---|
+  | residue | slow | 1e-4 | error_mv 0.182 | 733 |
+  | residue | slow | 2e-4 | 0.183 (worst point moved 5 uV) | 563 |
+  | residue | slow | 5e-4 | 0.191 (one point moved 20 uV): too loose | 431 |
+  | residue | fast | 1e-4 | 0.138 | 842 |
+  | residue | fast | 2e-4 | 0.131 (7 uV) | 597 |
+  | residue | fast | 5e-4 | 0.121 (17 uV): too loose | 507 |
+  | tone | slow | 1e-4 | sfdr_db 84.32 | 852 |
+  | tone | slow | 2e-4 | 84.36 | 660 |
+  | tone | slow | 5e-4 | 84.20 | 541 |
+  | tone | fast | 1e-4 | 97.43 | 908 |
+  | tone | fast | 2e-4 | 97.16 (0.27 dB) | 848 |
+  | tone | fast | 5e-4 | 94.51 (2.92 dB): too loose | 590 |
+  | mismatch search, seeds 1 to 3 | slow | 1e-4 | hi/lo 0.1305/-0.1295, 0.1195/-0.1235, 0.1355/-0.1145 V | 96, 141, - |
+  | mismatch search, seeds 1 to 3 | slow | 2e-4 | seed 1 lo -0.1305 (one 1 mV step), seeds 2 and 3 equal | 111, 117, 114 |
+
+  Residue and tone take 2e-4. The mismatch decks stay at 1e-4: seed 1's low threshold sits on a
+  search step and flips by the 1 mV resolution, and the gain is only 1.1x.
+- Mismatch draws follow the netlist order: the kit draws every device's mismatch by agauss from one
+  seeded stream, so a deck with the comparators alone gave them other draws than the stage does (98
+  of 120). With the draw order made equal, the comparators alone still found other thresholds than
+  the stage (3 and 7 mV for seed 2): the rest of the stage around them matters. Fix: the threshold
+  search runs on the stage without its next stage, as the first instance of its deck, so its draws
+  equal those of the points deck, where the next stage is drawn after the stage. For seeds 1 to 3
+  every bisection step and both thresholds equalled those of the single whole-stage deck (difference
+  0 mV); residue_peak_mv moved by 0.01 mV at most. `benches/mismatch.py` refuses decks that don't
+  begin with the stage.
+- Comparator memory (open): on seed 1 the high comparator decided 1 at 0.1295 V after a -0.167 V
+  conversion, though the search had decided 0 at 0.130 V. The single whole-stage deck shows it too,
+  so it is at least 1 mV of history in the comparator, not the bench.
+- Start-up ends once decided: the deck stops after four right conversions in a row (two of each
+  sign) or at 25; the post script counts a last right run shorter than four as never settled. With
+  the bias currents now ramped too, the figure at slow is 4 cycles (3 before).
+- CI time over the budget (open): with the start defined, the tolerances, the shorter start-up and
+  the split mismatch bench, the 40 mismatch samples still take most of CI (the figures of the CI run
+  are in the README). Each sample needs 15 conversions of the stage for the search and 11 of the stage
+  with its next stage for the points (3 of them warm-up, for the common-mode start-up tail).
+
+## Drawn OTA core
+- Finger width: the first drawing used other fingers than the schematic (15, 5 and 12.5 um). LVS
+  matched, since it compares total width, but the model depends on the width of a finger: the
+  extracted fold sinks carried 528 uA in place of 466 uA, the CMFB sinks were cut off and the outputs
+  sat at 0.09 V. Fix: every finger equals the schematic's w/ng.
+- LU.a (n-well tie within 20 um): PMOS rows were too far from a tie. Fix: an ntap strip between every
+  pair of PMOS rows.
+- Beta read upside down: the loop bench reads beta in closed loop, where v(outp) is only about 1/T of
+  the probe, so 2 fF from the OTA-side output track to the opposite input made beta read -0.034.
+  Fix: the inputs moved to the far end of the track band from the outputs (0.003 fF left).
+- Boost-loop phase margin at fast 43.6 deg (schematic 51.6): wiring on the PMOS boosters' inner nodes.
+  Fix: their tracks next to the devices at 1.2 um pitch, 0.5 um straps, the d2, m1 and m2 rows
+  adjacent (f1 from 20 to 13 fF, d2 from 19 to 10 fF): 47.1 deg. Shorter gate jumpers raised
+  boost_speed_ratio at typical from 1.07 to 1.18.
+- Operating point at slow on the extracted core: every stepping failed at -40 C (the same netlist
+  without its wiring caps converged). Fix: rshunt = 1e10 in both configurations.
+- The loop bench read its saturation margins and the OTA current from device operating points by
+  name, which an extracted netlist renumbers ("no such device"). Fix: drain-source voltages from node
+  voltages against the 0.1 V Vds,sat that the sizing allows; the OTA current line is gone (idd_ua
+  stays).
+
+## Range crossings
+- OTA gain 76.5 dB at ff, 1.08 V, 85 C, bcs (open, in `signoff/pending`): the boosters hold the fold
+  nodes at vrefn and vrefp, which `shira_bias` makes from 20 uA through rppd. That level follows the
+  resistor corner, while the weak-inversion fold devices' Vdsat grows with temperature, and no
+  sign-off corner is both hot and bcs. At that crossing the fold nodes sit at 0.115 V and vdd - 0.116 V
+  against a Vdsat of 0.152 V (NMOS sinks) and 0.163 V (PMOS sources). Tried in a scratch copy: longer
+  XRN and XRP (34 to 40 um, 26 to 32 um) gave 79.6 dB there but raised the residue error at slow from
+  0.18 to 0.52 mV (the high-side PMOS cascode deeper in triode while the start-up CM is still high),
+  because a resistor shifts the level most at wcs. The fix in view is a reference that follows Vdsat,
+  from a replica of the fold device at its own current density.
+- At the cold crossings the first measured residue points still carry 60 to 120 mV of start-up CM,
+  so the warm-up margin is thin there.
