@@ -40,14 +40,16 @@ them.
      - comparator clock from the top-plate gate drive (q1e), inverted; comparators tap the input through
        their own switches
      - ``residue``: worst error at D = +-1 points against D = 0 points
-     - handled: excess @R3@
+     - handled: excess of the worst D = +-1 point over the worst D = 0 point 0.08 mV typical, 0.13 slow, 0.07 slow_hot,
+       0.13 fast (CI run of bf49cfe, OTA core extracted); the worst D = +-1 point is the first measured
+       one, which still carries the start-up CM
    * - R4
      - the residue bench never slews or settles (each DC point starts near its answer)
      - high
      - each measured conversion follows one at the opposite end of full scale; the load decides and
        drives its own DAC, its Cf holds its sample
      - ``residue`` at slow_hot; ``tone`` (large residue followed by a same-sign input)
-     - handled: slow_hot error_mv @R4@
+     - handled: slow_hot error_mv 0.094 mV (CI run of bf49cfe, OTA core extracted)
    * - R5
      - the loop figures are not the rows' quantities (T in place of A, one probe mixing DM and CM)
      - medium
@@ -62,13 +64,15 @@ them.
      - high
      - Vds,sat sized for 85 C; boosted NMOS fold held at ~0.13 V
      - ``loop`` swing_gain_db at every corner; ``residue`` at slow_hot
-     - handled: @R6@
+     - handled: swing_gain_db 89.0 dB slow, 79.0 dB slow_hot (CI run of bf49cfe, OTA core extracted);
+       residue error at slow_hot 0.094 mV
    * - R7
      - the OTA is open loop in p1 and rails on offset or over-range
      - medium
      - outputs reset to vcm in p1; +-0.6 V over-range points followed by mid-scale ones
      - ``residue`` overload_error_mv; ``mismatch`` residue_error_mv
-     - handled: @R7@
+     - handled: overload_error_mv 0.013 mV typical, 0.073 slow, 0.029 slow_hot, 0.015 fast; mismatch
+       residue_error_mv at most 5.4 mV in 40 samples at slow (CI run of bf49cfe, OTA core extracted)
    * - R8
      - beta of 0.45 was a best case
      - medium
@@ -81,35 +85,43 @@ them.
      - medium
      - load of ~2 pF per side in ``loop``; OTA at ~1.0 mA
      - ``residue`` power_mw at typical; ``loop`` ugf_mhz
-     - handled: @R9@
+     - handled: power_mw 1.64 at typical; ugf_mhz 304 typical, 241 slow_hot (CI run of bf49cfe, OTA core
+       extracted)
    * - R10
      - CI time had no budget (40 whole-stage mismatch samples)
      - medium
      - a core-second budget for the whole of ``.ci/run`` (finding C1); each bench's cycles cut to what
        its figures need
      - ``.ci/run`` prints each bench's core-seconds and the sum
-     - @R10@
+     - open: see C1
    * - R11
      - bootstrapped-switch stress over vdd at fast with over-range input
      - medium
      - Abo-Gray style protection in ``shira_bootsw``; ``residue`` prints stress_v over the run
      - ``residue`` stress_v at fast; the ``switch`` block bench's per-device s_m* figures; a scratch
        whole-stage run at fast with the switch's nodes saved (design notes)
-     - open: @R11@
+     - open: stress_v 1.42 V at fast against vdd = 1.32 V (1.45 V at the ss, 1.32 V, -40 C crossing).
+       Set by XM4's gate-drain at turn-on (q1's edge kicks p above vdd while g dips below vss, over vdd
+       + 50 mV for at most 16 ps), XM9's and XM6b's gate-source at turn-off (the bottom plate falls
+       before the gate, up to 92 ps) and XM5/XM6a when bb undershoots at turn-on (up to 144 ps). Three
+       sizings tried on the ``switch`` bench moved one pair at the cost of another or of the turn-off;
+       whether tens of picoseconds at 1.42 V are harmless needs the kit's oxide limits, which are not
+       shown, so it stays in ``signoff/pending``
    * - R12
      - the 13-point grid can't fail residue_range; the function row hangs on the sign of a 0.1 mV error
      - medium
      - ``mismatch`` reads the residue at each found threshold +-1 mV; missed_points counts wrong
        decisions and residues more than 10 mV off
      - ``mismatch`` residue_peak_mv (40 samples at slow); unit tests of the post scripts
-     - handled: @R12@
+     - handled: residue_peak_mv at most 309.7 (row 500), threshold_error_mv at most 30.5 (row 60), 40 samples at
+       slow (CI run of bf49cfe)
    * - S1
      - plain switches at mid-supply barely conduct at 1.08 V, slow, cold
      - high
      - feedback and vcm DAC switches bootstrapped; plain TGs only where caps are small or accuracy is
        not needed, each sized for slow
      - ``switch`` fbron_ohm and fb_gate_off_v at slow; ``residue`` at slow
-     - handled: fbron_ohm 180 at slow, fb_gate_off_v 3 mV; residue error at slow @S1@
+     - handled: fbron_ohm 180 at slow, fb_gate_off_v 3 mV; residue error at slow 0.178 mV (CI run of bf49cfe)
    * - S2
      - the residue is read after the next stage has sampled it
      - high
@@ -122,14 +134,18 @@ them.
      - ``startup`` alternates +-0.4 V (ideal residues +-0.3 V, D = +-1) and counts a conversion right
        only with the ideal decision and a residue within 1 mV
      - ``startup`` cycles at every corner; unit test of a dead stage
-     - handled: @S3@
+     - handled: cycles 3 typical, 4 slow, 3 slow_hot, 3 fast (CI run of bf49cfe); the deck stops after four right
+       conversions in a row, and a shorter last run counts as never settled
    * - C1
      - the CI budget can't be met by the tolerance alone
      - medium
      - each deck at the loosest tolerance that keeps its figures; fewer whole-stage cycles: the mismatch
        threshold search on the comparators in their stage context, start-up that ends once decided
      - ``.ci/run`` core-seconds; the tolerance runs in the design notes
-     - @C1@
+     - open: 22,240 core-seconds in the CI run of bf49cfe against 10,000 (mismatch 15,061, residue
+       2,924, tone 2,654, startup 531). The tolerance (residue and tone at 2e-4), the defined start,
+       the start-up that ends once decided and the merged fingers of the extracted core are in; the 40
+       mismatch samples of 26 conversions each still take two thirds
    * - M1
      - an ideal model passes the model agreement row (settling and offsets are invisible at the read
        instant)
@@ -150,7 +166,9 @@ them.
      - none needed: the loop bench's node injections and replica booster need only node access, so the
        probed nets keep their labels in the drawn core
      - ``loop`` boost_pm_deg and boost_speed_ratio on the extracted core at every corner
-     - @M3@
+     - handled: boost_pm_deg 54.4 typical, 50.4 slow, 59.2 slow_hot, 47.2 fast and boost_speed_ratio 1.13
+       to 1.19 on the extracted core (CI run of bf49cfe), against 51.6 deg and 1.29 at least on the
+       schematic: extraction costs margin at fast, still above the 45 deg and 1.0 rows
    * - M4
      - a self-checking logic bench that rebuilds its expectation with the same latency can't see an
        off-by-one; unknowns after reset

@@ -31,53 +31,83 @@ stage simulates that core extracted from its layout.
 
 ## Results
 
-Every figure below is from the schematic (transistors and kit passives with estimated wire loads; no
-layout is drawn yet), from the CI run of `signoff run signoff/shira.toml` on 2026-12-21 (commit 945349b, 8 cores), and
-was tabulated by `scripts/results_table.py` from that run's `build/signoff/shira/spec/values.csv`.
-Mismatch rows give the worst of 40 fixed-seed samples at slow. Every transistor row is met at every
-corner; the "not built" rows are in `signoff/pending`. Stretch rows gate nothing and have no pending
-row; `signoff run` prints them as notes: OTA gain at slow_hot is 81.65 dB against the stretch bound
-of 85.
+The table gives the worst value of each row at each corner from the CI run of bf49cfe (clean clone,
+8 cores, 2026-12-21): `signoff run signoff/shira.toml` and `signoff run signoff/ota.toml`, tabulated by
+`scripts/results_table.py` from their `spec/values.csv`. Every transistor row of the stage is simulated
+with the drawn OTA core (`shira_ota` with its four boosters, and `shira_cmfb`) extracted from its
+layout (capacitance, the fingers of each transistor merged by `make extract`) and every other block
+from its schematic with estimated wire loads; signoff calls such a mixed netlist "schematic". The
+last row, `ota_alone_gain`, is the drawn core alone on signoff's own extraction ("layout"). The held-
+sample SFDR row, which the specification asks on the schematic, was also run with the extracted core.
+Mismatch rows give the worst of 40 fixed-seed samples at slow. Stretch rows gate nothing and have no
+pending row (the OTA's gain at slow_hot, 81.61 dB, misses the stretch bound of 85); the "not built"
+rows and every other open item are in `signoff/pending`.
 
-| row | limit | typical | slow | slow_hot | fast | unit |
-|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.073 | 0.184 | 0.087 | 0.119 | mV |
-| function_typical | <= 0 | 0 |  |  |  | points |
-| function | <= 0 | 0 | 0 | 0 | 0 | points |
-| power | <= 4.0 | 1.639 |  |  |  | mW |
-| startup | <= 20 | 2 | 3 | 2 | 2 | cycles |
-| ota_gain | >= 78 | 86.24 | 90.26 | 81.65 | 91.83 | dB |
-| loop_pm | >= 60 | 80.15 | 80.5 | 80.98 | 78.42 | deg |
-| boost_pm | >= 45 | 55.17 | 53.25 | 58.46 | 51.56 | deg |
-| cm_pm | >= 45 | 89.34 | 90.67 | 87.06 | 90.02 | deg |
-| boost_speed | >= 1.0 | 1.355 | 1.366 | 1.375 | 1.288 | ratio |
-| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.26 | 81.65 |  | dB |
-| threshold_offset | <= 60 |  | 42.5 (40 samples) |  |  | mV |
-| residue_range | <= 500 |  | 341.5 (40 samples) |  |  | mV |
-| sfdr | >= 66 | 91.58 | 84.62 | 85.33 | 97.65 | dB |
-| model_agreement | <= 0.3 | not built |  |  |  | mV |
-| model_sndr | >= 58 | not built |  |  |  | dB |
-| model_sndr_stretch (stretch) | >= 60 | not built |  |  |  | dB |
-| logic_bench | <= 0 | not built |  |  |  | failures |
-| logic_reset | <= 0 | not built |  |  |  | outputs |
-| flow_period | <= 50 | not built |  |  |  | ns |
-| flow_setup | >= 0 | not built |  |  |  | ns |
-| flow_hold | >= 0 | not built |  |  |  | ns |
-| flow_violations | <= 0 | not built |  |  |  | violations |
+| row | limit | typical | slow | slow_hot | fast | unit | netlist |
+|---|---|---|---|---|---|---|---|
+| residue_error | <= 1.0 | 0.103 | 0.178 | 0.094 | 0.167 | mV | schematic |
+| function_typical | <= 0 | 0 |  |  |  | points | schematic |
+| function | <= 0 | 0 | 0 | 0 | 0 | points | schematic |
+| power | <= 4.0 | 1.639 |  |  |  | mW | schematic |
+| startup | <= 20 | 3 | 4 | 3 | 3 | cycles | schematic |
+| ota_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | schematic |
+| loop_pm | >= 60 | 78.62 | 78.73 | 79.44 | 76.61 | deg | schematic |
+| boost_pm | >= 45 | 54.41 | 50.38 | 59.15 | 47.18 | deg | schematic |
+| cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | schematic |
+| boost_speed | >= 1.0 | 1.177 | 1.19 | 1.182 | 1.134 | ratio | schematic |
+| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61 |  | dB | schematic |
+| threshold_offset | <= 60 |  | 30.5 (40 samples) |  |  | mV | schematic |
+| residue_range | <= 500 |  | 309.7 (40 samples) |  |  | mV | schematic |
+| sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | schematic |
+| model_agreement | <= 0.3 | not built |  |  |  | mV |  |
+| model_sndr | >= 58 | not built |  |  |  | dB |  |
+| model_sndr_stretch (stretch) | >= 60 | not built |  |  |  | dB |  |
+| logic_bench | <= 0 | not built |  |  |  | failures |  |
+| logic_reset | <= 0 | not built |  |  |  | outputs |  |
+| flow_period | <= 50 | not built |  |  |  | ns |  |
+| flow_setup | >= 0 | not built |  |  |  | ns |  |
+| flow_hold | >= 0 | not built |  |  |  | ns |  |
+| flow_violations | <= 0 | not built |  |  |  | violations |  |
+| ota_alone_gain | >= 78 | 86.47 | 90.32 | 81.82 | 92.16 | dB | layout |
+
+At the range crossings (`make crossings`, schematic, `doc/crossings.md`) every row holds except
+ota_gain at ff, 1.08 V, 85 C with bcs passives: 76.47 dB against 78 (in `signoff/pending`).
+
+## Layout
+
+![OTA core](doc/ota_core.png)
+
+The OTA core as drawn by `layout/ota_core.py` (IHP PCells through klayout.db), rendered from its GDS by
+`make layout-png`. The input pair is four 50 um units a side in ABBA/BAAB rows with dummies in its own
+n-well, the fold sinks and PMOS sources are interdigitated about the centre, each booster sits beside its
+cascode row, and the CMFB's four caps form one symmetric row; routing is straight straps on a fixed
+track plan. Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.86 x 173.63 um
+(22,721 um2), `shira_cmfb` 65.40 x 36.46 um (2,384.5 um2). `signoff run signoff/ota.toml` passes DRC
+(zero errors), LVS and its planted layout fault.
 
 ## Measures
 
-- Whole-stage transient (stage, its next stage as load, about 570 PSP transistors): about 20 to 22 s
-  of one core per 50 ns cycle in the CI run (residue 33 cycles in ~715 s, tone 40 in ~890 s, a
-  mismatch sample of 23 in ~470 s, runs in parallel on 8 cores), against the plan's budget of 5 s:
-  the cycle budget is not met (doc/design_review.rst, R10).
-- CI wall time on 8 cores: 4597 s, about 77 minutes (unit tests, then signoff: 65 min for the benches,
-  ~12 min for the planted fault's rerun of the residue bench), most of it in the 40 mismatch samples
-  (23 conversions each), which push CI past an hour.
-- Other figures of the same runs (schematic): bootstrapped-switch stress_v 1.31 V typical, 1.21 V
-  slow, 1.19 V slow_hot, 1.42 V fast (over vdd at every corner, in edge transients: open in
-  doc/design_review.rst, R11); overload_error_mv at most 0.065; loop beta 0.25 to 0.32 and OTA unity-gain
-  frequency 260 MHz at slow_hot.
+- CI (clean clone of bf49cfe, empty HOME, 8 cores): exit 0, `SIGNOFF PASS` for `signoff/ota.toml` and
+  `SIGNOFF OPEN` for `signoff/shira.toml` (only the rows of the model and logic, which are not built,
+  fail); 3812 s of wall time and 22,240 core-seconds (user and system time of every process of
+  `.ci/run`), against a budget of 10,000 core-seconds, which is not met (`signoff/pending`).
+- Core-seconds by bench in that run (ngspice's own processor time): mismatch 15,061 (40 samples, 376 a
+  sample), residue 2,924 (four corners and the planted fault's rerun at typical), tone 2,654, startup
+  531; the drawn core's `ota` bench and the stage's `loop` bench record no processor time (826 and
+  106 s of wall time for four corners each), and DRC, LVS and extraction took about half a minute.
+- Whole-stage transient (stage and its next stage, about 570 PSP transistors, OTA core extracted with
+  merged fingers), 8 runs side by side: the residue bench took 525 to 640 core-seconds for its 33
+  conversions at reltol 2e-4 (16 to 19 a conversion), a mismatch sample 376 at 1e-4 (15 conversions
+  of the stage without its load and 11 with it). Before the fingers were merged the same benches took
+  1.5 times as long.
+- Other figures of the same run: bootstrapped-switch stress_v 1.30 V typical, 1.21 V slow, 1.18 V
+  slow_hot, 1.42 V fast (over vdd at fast, open: `signoff/pending`); overload_error_mv at most 0.073;
+  output CM at the read instant of the first measured point 24.5 mV typical, 85.4 mV slow (the start-up
+  tail); loop beta 0.27 to 0.33 and OTA unity-gain frequency 241 MHz at slow_hot; swing_gain_db 79.0 dB
+  at slow_hot.
+- `signoff run signoff/ota.toml` alone: the extracted core's own gain 86.47, 90.32, 81.82 and 92.16 dB
+  at typical, slow, slow_hot and fast; DRC, LVS and its planted fault (an input-pair unit's drain on
+  the other fold node, caught by LVS) pass.
 
 ## Set-up and use
 

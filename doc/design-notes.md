@@ -256,3 +256,12 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   from a replica of the fold device at its own current density.
 - At the cold crossings the first measured residue points still carry 60 to 120 mV of start-up CM,
   so the warm-up margin is thin there.
+- Whole-stage transients 1.5 to 1.8 times slower on the extracted core: Magic writes one PSP instance
+  for every finger, 390 transistors where the OTA's schematic has 57. In a clean-clone CI run of
+  eee029b (stopped before its end) the residue bench took 775 to 932 core-seconds a corner and a
+  mismatch sample 590 to 670, against about 560 and 343 on the schematic. Fix: `make extract` merges
+  the fingers that share gate, bulk, source and drain nets, model, width and length into one instance
+  with m (`layout/merge_fingers.py`), and `signoff/shira.toml` simulates that netlist; the capacitors
+  are untouched. The loop bench at typical gave the same figures within 0.04 dB and 0.03 deg (86.20
+  against 86.23 dB of gain, 78.62 against 78.59 deg, boost 54.41 against 54.37 deg), in 37 core-seconds (the unmerged core's loop
+  run at slow had taken 244). `signoff/ota.toml` still holds the core alone to signoff's own extraction.
