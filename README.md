@@ -117,7 +117,7 @@ Tools the project needs, found on the machine's PATH: `signoff` (the project's s
 rest (pytest, and KLayout's Python module where it is missing).
 
     make sim     # the main job: residue bench at typical, its 13 points printed (Vin, D, Vres, error, CM)
-    make test    # the tests: unit tests, the layout, then `signoff run` on every configuration in signoff/
+    make test    # the tests: unit tests, the layout and its extraction, then `signoff run` on every configuration in signoff/
 
 `make bench B=NAME CORNER=typical` runs one bench at one corner (`SAMPLES=4` adds mismatch draws);
 `make block B=comp CORNER=slow` runs a block bench (`comp`, `switch`; configuration `benches/blocks.toml`);
