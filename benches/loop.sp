@@ -323,5 +323,7 @@ if op_ok = 0
 end
 print op_ok sat_margin out_cm_err_mv idd_ua
 print beta t_db dc_gain_db pm_deg ugf_mhz loop_ugf_mhz cm_t_db cm_pm_deg boost_pm_deg boost_speed_ratio swing_gain_db
+* processor time of this run, for scripts/bench_times.py
+shell python3 $ROOT/benches/post/cpu_time.py
 .endc
 .end

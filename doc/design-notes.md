@@ -265,3 +265,12 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   are untouched. The loop bench at typical gave the same figures within 0.04 dB and 0.03 deg (86.20
   against 86.23 dB of gain, 78.62 against 78.59 deg, boost 54.41 against 54.37 deg), in 37 core-seconds (the unmerged core's loop
   run at slow had taken 244). `signoff/ota.toml` still holds the core alone to signoff's own extraction.
+
+## Sign-off of the drawn core
+- `signoff/ota.toml` failed its one row with "shira_bias, shira_sc has no layout yet": the loop bench
+  also needs the bias and the MDAC network, and listing them as cells with `layout = ""` makes the row
+  wait for their layout. Fix: they are the row's fixtures, given to the simulations by `[spice]
+  include`, and the configuration lists only the four drawn cells.
+- The loop bench wrote no processor time, so CI's table showed its runs without core-seconds. Fix: it
+  calls `benches/post/cpu_time.py` as the other decks do (33 core-seconds at typical with the merged
+  core, 363 for the drawn core alone on signoff's own extraction).
