@@ -1,6 +1,6 @@
 """Command bench mismatch, one seeded sample at one corner: benches/mismatch_search.sp finds the
-thresholds on the stage without its next stage, benches/mismatch_points.sp converts the points around
-them on the whole stage with its next stage; then the figures of benches/post/mismatch.py are printed and
+thresholds on the stage, benches/mismatch_points.sp converts the points around them on the stage (both
+without its next stage); then the figures of benches/post/mismatch.py are printed and
 the decks' processor time is written to cpu_seconds.txt. A failed simulation exits non-zero."""
 import os
 import re
@@ -53,10 +53,10 @@ def instances(text):
     return out
 
 
-def check_draw_order(search_text, fixture_text):
+def check_draw_order(search_text, points_text):
     """The kit draws mismatch in netlist order from one seeded stream, so the stage must be the first
-    instance of both decks (the next stage, drawn after it, can't move its draws)."""
-    for name, text in (("benches/mismatch_search.sp", search_text), ("benches/stage_fixture.sp", fixture_text)):
+    instance of both decks."""
+    for name, text in (("benches/mismatch_search.sp", search_text), ("benches/mismatch_points.sp", points_text)):
         first = instances(text)[:1]
         if not first or first[0][-1] != "shira_stage":
             raise sm.MeasError("%s does not begin with the stage (shira_stage), so the stage would take "
@@ -71,7 +71,7 @@ def read(path):
 def main():
     run_dir, vdd = sm.run_env()
     check_draw_order(read(os.path.join(ROOT, "benches", "mismatch_search.sp")),
-                     read(os.path.join(ROOT, "benches", "stage_fixture.sp")))
+                     read(os.path.join(ROOT, "benches", "mismatch_points.sp")))
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(key):
             raise sm.MeasError("%s is not set" % key)

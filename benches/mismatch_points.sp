@@ -1,17 +1,27 @@
 * SHIRA mismatch residue points (one seeded sample a run, second deck of the command bench mismatch):
-* the whole stage with its next stage converts the sweep points either side of the thresholds (+-83.3
-* and +-166.7 mV) and each threshold that benches/mismatch_search.sp found (thr_hi, thr_lo in
-* thresholds.sp, written by benches/mismatch.py) +-1 mV, after n_warm warm-up conversions; the last
-* warm-up is at thr_lo, the input that precedes these points when the search runs in the same deck.
-* The input is stepped in the amplify phase (27 ns). Prints `SAMPLE edge k vin dhi dlo vres`.
+* the whole stage (as in the search deck, without its next stage) converts the sweep points either side
+* of the thresholds (+-83.3 and +-166.7 mV) and each threshold that benches/mismatch_search.sp found
+* (thr_hi, thr_lo in thresholds.sp, written by benches/mismatch.py) +-1 mV, after n_warm warm-up
+* conversions; the last warm-up is at thr_lo, the input that precedes these points when the search runs
+* in the same deck. The input is stepped in the amplify phase (27 ns). Prints
+* `SAMPLE edge k vin dhi dlo vres`.
+* No next stage: with it (shira_load) residue_peak_mv differed by 0.02 mV at most and residue_error_mv
+* by 22 uV (seeds 1 to 3 at slow), and a sample took 1.34 times the processor time. The stage is the first instance,
+* as in the search deck, so both take the same mismatch draws.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/benches/stage_fixture.sp
+.include $ROOT/cells/shira_stage.spice
+.include $ROOT/benches/stage_sources.sp
 .include $SIGNOFF_DIR/thresholds.sp
-* reltol 1e-4 as in the search deck: 2e-4 ran this deck about 1.15x faster at slow
-.option method=gear reltol=1e-4
+* reltol 2e-4 and chgtol 3e-14 (1e-14 by default): residue_peak_mv within 10 uV and residue_error_mv
+* within 4 uV of the run at reltol 1e-4 (seeds 1 to 3 at slow); a sample 1.2 times faster
+.option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
 .param sup0 = 0 t_ramp = 5n
+Ibias 0 ibias pwl(0 {sup0*20u} {t_ramp} 20u)
+Xdut vinp vinn vrefp vrefn vcm ibias p1 p1e p2 voutp voutn dhi dlo vdd 0 shira_stage
+Cdhi dhi 0 20f
+Cdlo dlo 0 20f
 .csparam n_warm = 3
 .csparam thr_h = {thr_hi}
 .csparam thr_l = {thr_lo}

@@ -7,7 +7,7 @@
 * `THRESH hi|lo volts`.
 * The comparators need their stage around them: a deck of the comparators alone found other thresholds
 * (3 and 7 mV off for one sample), while the next stage does not move them. The stage is the first
-* instance here as in benches/stage_fixture.sp, so it takes the same mismatch draws in both decks (the
+* instance here as in benches/mismatch_points.sp, so it takes the same mismatch draws in both decks (the
 * kit draws in netlist order from one seeded stream).
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST

@@ -10,8 +10,9 @@
 * overload_error_mv and out_cm_mv.
 .include $ROOT/benches/stage_fixture.sp
 .include $ROOT/benches/stim/residue_stim.sp
-* reltol 2e-4: error_mv within 7 uV of a 1e-4 run at slow and fast; 5e-4 moved it 17 uV at fast
-.option method=gear reltol=2e-4
+* reltol 2e-4 and chgtol 3e-14 (1e-14 by default): error_mv within 3 uV at slow and 6 uV at fast of the
+* run at reltol 1e-4, 1.45 times faster; reltol 5e-4 moved it 17 uV and chgtol 1e-13 27 uV at fast
+.option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
 .param sup0 = 0 t_ramp = 5n
 

@@ -8,7 +8,9 @@
 * sign), or after 25 conversions. The post script counts a final run of right conversions shorter than
 * hold as never settled, so a run cut short can't pass.
 .include $ROOT/benches/stage_fixture.sp
-.option method=gear reltol=1e-4
+* reltol 2e-4 and chgtol 3e-14 (1e-14 by default): the same cycles as at reltol 1e-4 at slow (4) and fast
+* (3), each settled residue within 7 uV of that run's, 1.65 times faster
+.option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
 .param sup0 = 0 t_ramp = 100n
 * conversion 0 at -0.4 V; the input moves at 30 ns of each conversion with 1 ns edges

@@ -47,7 +47,7 @@ def test_draw_order_refuses_another_first_instance(other):
 
 
 def test_project_files_keep_the_draw_order():
-    mb.check_draw_order(read("benches", "mismatch_search.sp"), read("benches", "stage_fixture.sp"))
+    mb.check_draw_order(read("benches", "mismatch_search.sp"), read("benches", "mismatch_points.sp"))
 
 
 @pytest.mark.parametrize("text,bad", [

@@ -173,6 +173,14 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   and the same CM rise (1.6 to 1.7 mV over the last 4.4 ns). Not changed; the residue bench now prints the
   output CM at the read instant. An attempt to hold the bias lines with 200 pF and .ic values broke
   the operating point and is not counted.
+- Start-up CM tail, not the CMFB's (scratch copy, schematic CMFB with the extracted OTA, residue
+  bench at slow): a CMFB whose 200 fF sense caps are reset between vcm and vbcm in every p1 (outputs
+  and cmfb tied there, no refresh caps, so no charge is carried from cycle to cycle) left the tail in
+  place (output CM 96, 56, 30, 15 mV above vcm at conversions 3 to 6, against 147, 85, 43, 25) and
+  moved the steady CM to 15 to 25 mV below vcm (the reset switch's charge on cmfb); error_mv 0.184
+  against 0.178. The tail comes from elsewhere (the bias start-up from the ramp is the next suspect);
+  the CMFB is unchanged. The tone bench needs its 8 warm-up conversions: with 3, sfdr_db fell from
+  82.4 to 65.0 dB at slow and from 96.5 to 94.4 dB at fast.
 
 ## Bench start and CI time
 - Operating point through the transient fallback: the inputs sat at vcm and the bias currents at 20 uA
@@ -222,6 +230,66 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   the split mismatch bench, the 40 mismatch samples still take most of CI (the figures of the CI run
   are in the README). Each sample needs 15 conversions of the stage for the search and 11 of the stage
   with its next stage for the points (3 of them warm-up, for the common-mode start-up tail).
+- CI time, second attempt (22,240 core-seconds in the CI run of bf49cfe). Where ngspice's time goes
+  (the stage alone, 6 conversions at typical, `rusage all`): 90% is loading the matrix, the PSP
+  devices' evaluation, at about 3.4 Newton iterations a time point; of the ~394 time points of a
+  conversion about 300 lie within 1 ns of a clock edge (p1's rise, p1e, p1 and p2's edges, p2e and
+  p2's fall), and the rest are held to 2 a ns by the 0.5 ns maximum step. Iterations of that deck by
+  option (reltol 2e-4, gear): 10,257 as run; maximum step 2 ns 9,642; no maximum step 14,721 (ngspice
+  then takes the 0.1 ns print step); gear order 3 or 4 no change; trap 7,968; chgtol 1e-13 5,847 and
+  1e-12 4,144 (default 1e-14; chgtol is the charge floor of the truncation-error test, so it loosens
+  the small device charges first). Each deck then against its own run at reltol 1e-4 (the extracted
+  core, `signoff sim` of scratch copies run 6 to 14 side by side, so processor seconds are loose):
+
+  | deck | corner | options | figure | CPU s |
+  |---|---|---|---|---|
+  | residue | slow | reltol 1e-4 | error_mv 0.178 | 641 |
+  | residue | slow | 2e-4, chgtol 1e-12 | 0.227: too loose | 213 |
+  | residue | slow | 2e-4, chgtol 1e-13 | 0.180 | 302 |
+  | residue | slow | 2e-4, chgtol 3e-14 | 0.181 (3 uV) | 444 |
+  | residue | slow | trap, 2e-4, chgtol 3e-14 | 0.175 (3 uV) | 289 |
+  | residue | fast | reltol 1e-4 | 0.170 | 740 |
+  | residue | fast | 2e-4, chgtol 1e-12 | 0.256, 2 missed points: too loose | 212 |
+  | residue | fast | 2e-4, chgtol 1e-13 | 0.143 (27 uV): too loose | 327 |
+  | residue | fast | 2e-4, chgtol 3e-14 | 0.164 (6 uV) | 498 |
+  | residue | fast | trap, 2e-4, chgtol 3e-14 | 0.156 (14 uV, a gain-like slope of -14 to +20 uV across the sweep): too loose | 330 |
+  | tone | slow | reltol 1e-4 | sfdr_db 82.61 | 911 |
+  | tone | slow | 2e-4, chgtol 1e-13 | 82.01 (0.6 dB): too loose | 340 |
+  | tone | slow | 2e-4, chgtol 3e-14 | 82.34 | 548 |
+  | tone | fast | reltol 1e-4 | 96.99 | 1005 |
+  | tone | fast | 2e-4 (as run) | 96.53 in the CI run of bf49cfe | - |
+  | tone | fast | 2e-4, chgtol 1e-13 | 98.00 (1.0 dB): too loose | 359 |
+  | tone | fast | 2e-4, chgtol 3e-14 | 95.07 (1.9 dB): too loose | 600 |
+  | startup | slow, fast | reltol 1e-4 | cycles 4, 3 | 158, 162 |
+  | startup | slow, fast | 2e-4, chgtol 3e-14 | 4, 3 (settled residues within 7 uV) | 96, 97 |
+  | mismatch search, seeds 1 to 6 | slow | reltol 1e-4 | hi/lo 0.1225/-0.1225, 0.1155/-0.1195, 0.1155/-0.1355, 0.1205/-0.1195, 0.1305/-0.1195, 0.1145/-0.1195 V | - |
+  | mismatch search, seeds 1 to 6 | slow | trap, 1e-4 | seed 2 lo, seed 4 lo and seed 6 hi one 1 mV step off: too loose | about 2/3 of gear |
+  | mismatch search, seeds 1 to 3 | slow | 1e-4, chgtol 1e-13 | seed 2 hi 0.1195 (4 mV off): too loose | 1.8x faster a sample |
+  | mismatch points, seeds 1 to 3 | slow | 1e-4, with the next stage | residue_peak_mv 253.17, 265.26, 271.60; residue_error_mv 0.250, 1.811, 2.596 | 363 a sample |
+  | mismatch points, seeds 1 to 3 | slow | 1e-4, no next stage | 253.18, 265.25, 271.62; 0.258, 1.833, 2.615 | 270 a sample |
+  | mismatch points, seeds 1 to 3 | slow | 2e-4, chgtol 3e-14, no next stage | 253.17, 265.25, 271.62; 0.257, 1.837, 2.617 | 225 a sample |
+
+  Taken: residue and startup at reltol 2e-4 with chgtol 3e-14; the mismatch points without the next
+  stage (the architecture's mismatch bench is the whole stage, seeded; the residue bench is the one
+  that adds `shira_load`), at 2e-4 with chgtol 3e-14; `signoff/ota.toml` simulates the merged
+  extraction as `signoff/shira.toml` does (its four loop runs 28 to 35 core-seconds each, from about
+  300, the same 86.20, 90.17, 81.61 and 91.76 dB). Kept: tone at 2e-4 and 8 warm-ups, the search at
+  reltol 1e-4 and gear.
+- CI time, third attempt: a cheaper threshold search. The kit draws in netlist order, so with the
+  phase buffer and both comparators first in `shira_stage` a deck of only those three takes the same
+  draws for them. Against the whole-stage search in that order (seeds 1 to 3 at slow: 0.1305/-0.1295,
+  0.1195/-0.1235, 0.1355/-0.1145 V), the three blocks alone found 0.1305/-0.1305, 0.1225/-0.1305,
+  0.1365/-0.1145 (3 and 7 mV off for seed 2, as the first attempt saw); the stage without its OTA
+  and CMFB (OTA and CMFB last) found 0.1065/-0.1355, 0.1235/-0.1365, 0.1075/-0.1355 against
+  0.1065/-0.1355, 0.1235/-0.1355, 0.1065/-0.1355 (two thresholds one 1 mV step off) and took a fifth
+  less time a sample. Neither is taken, and the stage's order is unchanged. Analysis: the search is 15
+  conversions of the stage at reltol 1e-4 (about 10 core-seconds each with 8 runs side by side), so the
+  40 samples' searches alone take about 6,000 core-seconds, and the residue, tone, startup and loop
+  benches about 5,600 more at their loosest tolerances: the 10,000 budget is out of reach without a
+  threshold search that takes fewer whole-stage conversions than a bisection of 1 mV does.
+- The comparators' thresholds come out on a few values across seeds (the low one at -0.1195 V for
+  four of six seeds) and one step of the bisection flips with the integration method: the decision
+  near a threshold depends on more than the input (the memory noted above). Open, not yet traced.
 
 ## Drawn OTA core
 - Finger width: the first drawing used other fingers than the schematic (15, 5 and 12.5 um). LVS
@@ -264,7 +332,8 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   with m (`layout/merge_fingers.py`), and `signoff/shira.toml` simulates that netlist; the capacitors
   are untouched. The loop bench at typical gave the same figures within 0.04 dB and 0.03 deg (86.20
   against 86.23 dB of gain, 78.62 against 78.59 deg, boost 54.41 against 54.37 deg), in 37 core-seconds (the unmerged core's loop
-  run at slow had taken 244). `signoff/ota.toml` still holds the core alone to signoff's own extraction.
+  run at slow had taken 244). `signoff/ota.toml` now simulates the merged netlist too; its LVS and
+  DRC still judge the drawn cells.
 
 ## Sign-off of the drawn core
 - `signoff/ota.toml` failed its one row with "shira_bias, shira_sc has no layout yet": the loop bench
@@ -273,4 +342,4 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   include`, and the configuration lists only the four drawn cells.
 - The loop bench wrote no processor time, so CI's table showed its runs without core-seconds. Fix: it
   calls `benches/post/cpu_time.py` as the other decks do (33 core-seconds at typical with the merged
-  core, 363 for the drawn core alone on signoff's own extraction).
+  core, 363 for the drawn core alone on signoff's own unmerged extraction, before it took the merged one).
