@@ -40,11 +40,11 @@ crossings:
 layout:
 	$${PYTHON_EXE:-python3} layout/ota_core.py
 
-# the core's netlist as signoff extracts it, its fingers merged (layout/merge_fingers.py) for the
-# whole-stage transients of signoff/shira.toml
+# the core's netlist as signoff extracts it (layout/extract.toml), its fingers merged
+# (layout/merge_fingers.py) for the simulations of signoff/ota.toml and signoff/shira.toml
 DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb
 extract: layout
-	signoff extract signoff/ota.toml $(DRAWN)
+	signoff extract layout/extract.toml $(DRAWN)
 	$(PYTHON) layout/merge_fingers.py $(patsubst %,build/extracted/%.spice,$(DRAWN))
 
 layout-png: layout
