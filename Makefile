@@ -6,6 +6,7 @@
 #   make crossings JOBS=3            comp, switch, loop and residue at the range crossings (not in CI)
 #   make layout                      the drawn OTA core into build/gds/ (make layout-png: doc/ota_core.png)
 #   make extract                     its extracted netlists, fingers merged, into build/extracted/
+#   make plots                       the datasheet's plots (doc/*.png) from the last signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
 B ?= residue
@@ -14,7 +15,7 @@ SAMPLES ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit stim bench block signoff pending clean crossings layout layout-png extract
+.PHONY: sim test unit stim bench block signoff pending clean crossings layout layout-png extract plots
 
 sim: extract
 	signoff sim signoff/shira.toml residue --corner typical
@@ -49,6 +50,10 @@ extract: layout
 
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_ota.gds -rd cell=shira_ota -rd out=doc/ota_core.png
+
+# the datasheet's plots (doc/*.png) from the last signoff run of signoff/shira.toml
+plots:
+	$(PYTHON) doc/plots/plots.py build/signoff/shira doc/
 
 signoff: extract
 	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

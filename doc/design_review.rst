@@ -152,14 +152,19 @@ them.
      - high
      - ``model_fit`` also compares three earlier instants of the amplify phase; the residue offset from
        its own deck; a test with an ideal model
-     - not built yet
-     - open: the model is not built yet
+     - ``model_fit`` max_diff_mv and the diff at 28, 31 and 35 ns; ``tests/test_model_bench.py`` (an
+       ideal model on recorded transistor samples)
+     - handled at the read instant, open before it: max_diff_mv 0.053 at typical (scratch run, not CI); the ideal model
+       misses the early instants by 221, 21.3 and 0.99 mV, but the fitted one still by 145, 12.3 and
+       0.45 mV at 28, 31 and 35 ns (scratch run at typical), as the next stage's held sample pulls the
+       output toward the previous residue at the start of p2 and the model starts from 0
    * - M2
      - the overlap-add can't clip and the back-end word wraps at +Vref
      - high
      - the ideal back-end clamps its word to 0..511
-     - not built yet (``logic`` cases at +-Vref and +-1.4 Vref)
-     - open: the logic is not built yet
+     - ``logic`` cases at +-Vref, +-0.6 V and +-0.7 V (1.4 Vref) with the word clamped; the model's
+       full-scale tone reaches the clamp at its peaks
+     - handled: logic failures 0 over 18,369 checked samples, three parameter sets (scratch run, not CI)
    * - M3
      - boost-loop stability on the extracted core seemed unmeasurable
      - low
@@ -175,12 +180,14 @@ them.
      - high
      - independent 10-bit quantisation, valid flag, reset of the back-end model, input delays in the
        flow
-     - not built yet (``logic`` failures; the logic fault)
-     - open: the logic is not built yet
+     - ``logic`` failures and reset_unknowns; the logic fault ``align_delay_off_by_one``; the flow's
+       input delays for dhi and dlo (``flow/constraint.sdc``)
+     - handled: failures 0, reset_unknowns 0 (scratch run, not CI); the fault gives 3,988 failures; scratch copies
+       with one register left unreset gave 4 to 74 unknowns
    * - M5
      - the .noise estimate comes out low if integrated only to the loop's -3 dB frequency
      - medium
      - integrate from 1 kHz to at least 20 beta f_u with the switch noise, referred to the residue,
        called an estimate
-     - not built yet (``model`` printed noise)
-     - open: the model is not built yet
+     - ``model`` noise_uv (sampling and amplify parts), integrated 1 kHz to 20 GHz
+     - handled: an estimate, printed at each corner: 389 uV rms at the residue at typical (sampling 181, amplify 345), 320 uV at slow (scratch runs, not CI)

@@ -1,0 +1,2 @@
+* deck excerpt
+.param vdd=1.2

@@ -113,13 +113,16 @@ track plan. Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.
 
 Tools the project needs, found on the machine's PATH: `signoff` (the project's sign-off), `ngspice`
 (45, with the OSDI models of IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`), KLayout with its Python module
-(`$PYTHON_EXE`, for the layout script and IHP's PCells), Python 3 and GNU make. `.ci/run` installs the
-rest (pytest, and KLayout's Python module where it is missing).
+(`$PYTHON_EXE`, for the layout script and IHP's PCells), Icarus Verilog (`iverilog`, `vvp`: the model
+and the logic benches), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the flow bench,
+on the kit's ihp-sg13g2 platform), Python 3 with NumPy, and GNU make. `.ci/run` installs the rest
+(pytest, and KLayout's Python module where it is missing).
 
     make sim     # the main job: residue bench at typical, its 13 points printed (Vin, D, Vres, error, CM)
     make test    # the tests: unit tests, the layout and its extraction, then `signoff run` on every configuration in signoff/
 
-`make bench B=NAME CORNER=typical` runs one bench at one corner (`SAMPLES=4` adds mismatch draws);
+`make bench B=NAME CORNER=typical` runs one bench at one corner (`SAMPLES=4` adds mismatch draws;
+`B=model`, `B=model_fit`, `B=logic` and `B=flow` run the model, its fit, the logic and the flow);
 `make block B=comp CORNER=slow` runs a block bench (`comp`, `switch`; configuration `benches/blocks.toml`);
 `make layout` draws the OTA core into `build/gds/` and `make layout-png` renders `doc/ota_core.png`;
 `make crossings JOBS=3` runs the comp, switch, loop and residue benches at the range crossings
@@ -135,6 +138,11 @@ met or not built yet, which CI prints.
   the two decks of the `mismatch` command bench and its script `mismatch.py`, and the block benches
   `comp`, `switch`), the shared whole-stage fixture and sources, the stimulus generator
   (`benches/stim/`) and the post scripts that turn sample lines into figures (`benches/post/`).
+- `model/`: the real-number SystemVerilog model of the stage (`shira_stage.sv`) and the ideal 9-bit
+  back-end (`shira_backend.sv`); `rtl/`: the delay alignment and overlap-add logic (`shira_align.sv`);
+  `flow/`: its OpenROAD-flow-scripts configuration and constraints; `benches/model/` and
+  `benches/logic/`: the decks and testbenches of the `model`, `model_fit` and `logic` command benches
+  (`benches/model.py`, `benches/model_fit.py`, `benches/logic.py`; the flow's is `benches/flow.py`).
 - `signoff/shira.toml`: cells (the OTA core from its layout), benches and planted faults;
   `signoff/ota.toml`: the drawn core alone (DRC, LVS, its extracted gain, a layout fault);
   `signoff/*.limits.toml`: the locked limits (byte-equal copies of the specification's lock);

@@ -343,3 +343,53 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
 - The loop bench wrote no processor time, so CI's table showed its runs without core-seconds. Fix: it
   calls `benches/post/cpu_time.py` as the other decks do (33 core-seconds at typical with the merged
   core, 363 for the drawn core alone on signoff's own unmerged extraction, before it took the merged one).
+
+## Model, logic and flow
+- Reset test blind to an unreset output register: counted only after reset's release, an unreset `out`
+  is already known one clock later. Fix: `benches/logic/tb_reset.sv` counts unknown bits at every clock
+  from the first reset edge, with a reset shorter than the delay line (a longer one fills an unreset
+  stage with known data). Scratch copies with one register left unreset gave 10 (out), 20 (code delay),
+  4 (valid) and 74 (back-end pipe) unknowns.
+- Residue offset against the back-end's code: v_os adds straight to the output code (the redundancy
+  absorbs only the comparators' offsets), so the logic bench's non-ideal sets keep it at +-0.4 mV, under
+  half a back-end code (1.95 mV of residue); 3 mV gave 3106 mismatches.
+- Flow: OpenSTA's `report_worst_slack` takes no corner here (STA-0562) and the metrics JSON gives the
+  worst of both corners only. Fix: `flow/figures.tcl` reads each corner's slack in the flow's
+  final-report session, and `benches/flow.py` checks it against the JSON within 2 ps.
+- Flow: hold slack 0.08 ns on an output at fast with a 0.1 ns hold margin (routing took back part of the
+  repair). Fix: HOLD_SLACK_MARGIN 0.2 (0.19 ns left).
+- Flow: `make -C $FLOW_HOME` runs the tools in ORFS's own folder, which leaves files there. Fix: the
+  bench runs `make -f $FLOW_HOME/Makefile` from its work folder.
+- Model parameter deck `benches/model/amp.sp`: the transient failed at its first point with the loop
+  deck's 1e12 H DC paths, and again from its own operating point. Fix: 1e12 H for the AC and noise
+  runs, then `alterparam` and `reset` to 1e6 H and an explicit `op` before the transient; `.noise` saved
+  no data under a `.save` list, so the list comes after the noise run.
+- Comparator bisection deck: `let d = v > x` gives a value, not a comparison, in ngspice. Fix: `gt`,
+  with a known-answer test of the bisection. A p1 shortened to 14 ns moved the thresholds by 1 to 2 mV:
+  the deck keeps the 24 ns p1 and shortens only the opening p2.
+- The residue offset deck had not settled at slow after 4 conversions (1.89, then 0.107 mV; the bench's
+  check wants the last two within 0.1 mV). Fix: 5 conversions (0.107, 0.057 mV).
+- Sampled noise (an estimate from `.noise`): sampling 181 uV at the residue at typical (kT/C of 1 pF
+  gives 182 uV there), amplify phase 345 uV, about twice the plan's, mostly flicker noise integrated
+  from 1 kHz; the model's SNDR is still 60.3 dB at typical.
+- Model at the early instants of p2 (open, no row): the fitted model misses the transistors by 145, 12.3
+  and 0.45 mV at 28, 31 and 35 ns (the ideal model by 221, 21.3 and 0.99), against 0.053 mV at the read
+  instant. Cause: at the start of p2 the next stage's held sample pulls our output toward the previous
+  residue (-42.6 mV at 28 ns for Vin = 0 after a -0.5 V conversion), while the model starts each
+  residue from 0; the DAC gates' 0.25 ns of delay adds to it. A model parameter for that share of the
+  previous residue, from a step deck with a pre-charged load, is the fix in view.
+- The step of `benches/model/amp.sp` (from the amplify-state operating point) fails at its first time
+  point ("timestep too small") by corner and method: gear at fast, trap at slow, both at none of the
+  four corners; small edits to `shira_bias` (a resistor 1 um longer) moved the failure between corners,
+  and an explicit `op`, a smaller first step, other DC-path inductances, gmin, a capacitor or a 100 MOhm
+  resistor on the bias input, and backward Euler did not cure it. Cause not found. Fix, for the
+  figures: the command runs the deck with gear and, where gear's first point fails, once more with
+  trap (`shira_model.amp_run`, tested); at typical both give tau 1.398 ns and sr 0.1876 V/ns.
+- Model fault (`tests/faults/mdac_dac_gates_swapped.patch`, D = 0 and D = -1 on each other's DAC
+  gates, caught by model_sndr: 14.4 dB at typical, slow_hot and fast): a slip in a block simulated
+  from its layout changes nothing that is simulated, so the slip is in `shira_stage`. At slow the
+  offset deck stopped the bench ("not settled": 0.4989 then 0.5 V), and signoff counts a bench that
+  gives no figure as no catch. Fix: the offset deck's last two conversions agree within 0.1 mV or 1% of
+  the residue, whichever is more; an offset of 10 mV or more ruins the model's figures at any
+  precision. Bias slips were tried first; each either left T nearly unchanged or met the step
+  deck's start failure above.
