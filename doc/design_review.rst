@@ -139,13 +139,15 @@ them.
    * - C1
      - the CI budget can't be met by the tolerance alone
      - medium
-     - each deck at the loosest tolerance that keeps its figures; fewer whole-stage cycles: the mismatch
-       threshold search on the comparators in their stage context, start-up that ends once decided
+     - each deck at the loosest tolerance that keeps its figures (residue, startup and the mismatch
+       points at reltol 2e-4 with chgtol 3e-14); the mismatch points on the stage without its next
+       stage; start-up that ends once decided; the drawn core's own bench on the merged extraction. The
+       threshold search on the comparators in their stage context was tried and not taken
      - ``.ci/run`` core-seconds; the tolerance runs in the design notes
-     - open: 22,240 core-seconds in the CI run of bf49cfe against 10,000 (mismatch 15,061, residue
-       2,924, tone 2,654, startup 531). The tolerance (residue and tone at 2e-4), the defined start,
-       the start-up that ends once decided and the merged fingers of the extracted core are in; the 40
-       mismatch samples of 26 conversions each still take two thirds
+     - open, out of reach after three recorded attempts (design notes): 15,544 core-seconds and 2550 s
+       in the CI run of fb1f0b3 against 12,000 and 30 minutes (mismatch 8,373, tone 2,596, residue
+       2,190, model 978, model_fit 470). The comparator-context searches found other thresholds (up to
+       7 mV, or one 1 mV step), so the 40 searches of 15 stage conversions at reltol 1e-4 stay
    * - M1
      - an ideal model passes the model agreement row (settling and offsets are invisible at the read
        instant)
@@ -154,9 +156,9 @@ them.
        its own deck; a test with an ideal model
      - ``model_fit`` max_diff_mv and the diff at 28, 31 and 35 ns; ``tests/test_model_bench.py`` (an
        ideal model on recorded transistor samples)
-     - handled at the read instant, open before it: max_diff_mv 0.053 at typical (scratch run, not CI); the ideal model
+     - handled at the read instant, open before it: max_diff_mv 0.032 at typical (CI run of fb1f0b3); the ideal model
        misses the early instants by 221, 21.3 and 0.99 mV, but the fitted one still by 145, 12.3 and
-       0.45 mV at 28, 31 and 35 ns (scratch run at typical), as the next stage's held sample pulls the
+       0.43 mV at 28, 31 and 35 ns (same run), as the next stage's held sample pulls the
        output toward the previous residue at the start of p2 and the model starts from 0
    * - M2
      - the overlap-add can't clip and the back-end word wraps at +Vref
@@ -164,7 +166,7 @@ them.
      - the ideal back-end clamps its word to 0..511
      - ``logic`` cases at +-Vref, +-0.6 V and +-0.7 V (1.4 Vref) with the word clamped; the model's
        full-scale tone reaches the clamp at its peaks
-     - handled: logic failures 0 over 18,369 checked samples, three parameter sets (scratch run, not CI)
+     - handled: logic failures 0 over 18,369 checked samples, three parameter sets (CI run of fb1f0b3)
    * - M3
      - boost-loop stability on the extracted core seemed unmeasurable
      - low
@@ -182,12 +184,12 @@ them.
        flow
      - ``logic`` failures and reset_unknowns; the logic fault ``align_delay_off_by_one``; the flow's
        input delays for dhi and dlo (``flow/constraint.sdc``)
-     - handled: failures 0, reset_unknowns 0 (scratch run, not CI); the fault gives 3,988 failures; scratch copies
-       with one register left unreset gave 4 to 74 unknowns
+     - handled: failures 0, reset_unknowns 0 (CI run of fb1f0b3); the fault gives 3,988 failures;
+       scratch copies with one register left unreset gave 4 to 74 unknowns
    * - M5
      - the .noise estimate comes out low if integrated only to the loop's -3 dB frequency
      - medium
      - integrate from 1 kHz to at least 20 beta f_u with the switch noise, referred to the residue,
        called an estimate
      - ``model`` noise_uv (sampling and amplify parts), integrated 1 kHz to 20 GHz
-     - handled: an estimate, printed at each corner: 389 uV rms at the residue at typical (sampling 181, amplify 345), 320 uV at slow (scratch runs, not CI)
+     - handled: an estimate, printed at each corner: 389, 320, 416 and 367 uV rms at the residue at typical, slow, slow_hot and fast (at typical sampling 181, amplify 345; CI run of fb1f0b3)

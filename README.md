@@ -31,21 +31,23 @@ stage simulates that core extracted from its layout.
 
 ## Results
 
-The table gives the worst value of each row at each corner from the CI run of bf49cfe (clean clone,
-8 cores, 2026-12-21): `signoff run signoff/shira.toml` and `signoff run signoff/ota.toml`, tabulated by
-`scripts/results_table.py` from their `spec/values.csv`. Every transistor row of the stage is simulated
-with the drawn OTA core (`shira_ota` with its four boosters, and `shira_cmfb`) extracted from its
-layout (capacitance, the fingers of each transistor merged by `make extract`) and every other block
-from its schematic with estimated wire loads; signoff calls such a mixed netlist "schematic". The
-last row, `ota_alone_gain`, is the drawn core alone on signoff's own extraction ("layout"). The held-
-sample SFDR row, which the specification asks on the schematic, was also run with the extracted core.
-Mismatch rows give the worst of 40 fixed-seed samples at slow. Stretch rows gate nothing and have no
-pending row (the OTA's gain at slow_hot, 81.61 dB, misses the stretch bound of 85); the "not built"
-rows and every other open item are in `signoff/pending`.
+The table gives the worst value of each row at each corner from the CI run of fb1f0b3 (clean clone,
+8 cores, 2026-12-21): `signoff run signoff/shira.toml` and `signoff run signoff/ota.toml`, both
+`SIGNOFF PASS`, tabulated by `scripts/results_table.py` from their `spec/values.csv`. Every transistor
+row of the stage is simulated with the drawn OTA core (`shira_ota` with its four boosters, and
+`shira_cmfb`) extracted from its layout (capacitance, the fingers of each transistor merged by `make
+extract`) and every other block from its schematic with estimated wire loads; signoff calls such a
+mixed netlist "schematic". The model rows come from the real-number model (`model/shira_stage.sv`),
+whose parameters the `model` bench takes from block simulations on that same netlist at each corner;
+the logic rows from Icarus and the flow rows from the stock OpenROAD flow ("configured"). The last row,
+`ota_alone_gain`, is the drawn core alone ("layout"). Mismatch rows give the worst of 40 fixed-seed
+samples at slow. Stretch rows gate nothing (the OTA's gain at slow_hot, 81.61 dB, misses the stretch
+bound of 85). `doc/datasheet.md` gives every figure with its source and run; what is open is in
+`signoff/pending`.
 
 | row | limit | typical | slow | slow_hot | fast | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.103 | 0.178 | 0.094 | 0.167 | mV | schematic |
+| residue_error | <= 1.0 | 0.094 | 0.181 | 0.089 | 0.164 | mV | schematic |
 | function_typical | <= 0 | 0 |  |  |  | points | schematic |
 | function | <= 0 | 0 | 0 | 0 | 0 | points | schematic |
 | power | <= 4.0 | 1.639 |  |  |  | mW | schematic |
@@ -57,21 +59,26 @@ rows and every other open item are in `signoff/pending`.
 | boost_speed | >= 1.0 | 1.177 | 1.19 | 1.182 | 1.134 | ratio | schematic |
 | ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61 |  | dB | schematic |
 | threshold_offset | <= 60 |  | 30.5 (40 samples) |  |  | mV | schematic |
-| residue_range | <= 500 |  | 309.7 (40 samples) |  |  | mV | schematic |
+| residue_range | <= 500 |  | 313.4 (40 samples) |  |  | mV | schematic |
 | sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | schematic |
-| model_agreement | <= 0.3 | not built |  |  |  | mV |  |
-| model_sndr | >= 58 | not built |  |  |  | dB |  |
-| model_sndr_stretch (stretch) | >= 60 | not built |  |  |  | dB |  |
-| logic_bench | <= 0 | not built |  |  |  | failures |  |
-| logic_reset | <= 0 | not built |  |  |  | outputs |  |
-| flow_period | <= 50 | not built |  |  |  | ns |  |
-| flow_setup | >= 0 | not built |  |  |  | ns |  |
-| flow_hold | >= 0 | not built |  |  |  | ns |  |
-| flow_violations | <= 0 | not built |  |  |  | violations |  |
-| ota_alone_gain | >= 78 | 86.47 | 90.32 | 81.82 | 92.16 | dB | layout |
+| model_agreement | <= 0.3 | 0.03206 |  |  |  | mV | schematic |
+| model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | schematic |
+| model_sndr_stretch (stretch) | >= 60 | 60.29 | 60.78 | 60.09 | 60.43 | dB | schematic |
+| logic_bench | <= 0 | 0 |  |  |  | failures | configured |
+| logic_reset | <= 0 | 0 |  |  |  | outputs | configured |
+| flow_period | <= 50 | 50 |  |  |  | ns | configured |
+| flow_setup | >= 0 | 23.66 |  |  |  | ns | configured |
+| flow_hold | >= 0 | 0.1945 |  |  |  | ns | configured |
+| flow_violations | <= 0 | 0 |  |  |  | violations | configured |
+| ota_alone_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | layout |
 
 At the range crossings (`make crossings`, schematic, `doc/crossings.md`) every row holds except
 ota_gain at ff, 1.08 V, 85 C with bcs passives: 76.47 dB against 78 (in `signoff/pending`).
+
+![Residue at typical](doc/residue_typical.png)
+
+The residue bench's 13 sweep points at typical against 2 Vin - D Vref, and their error against the
+1.0 mV row (CI run of fb1f0b3, OTA core extracted; `make plots`, `doc/plots/plots.py`).
 
 ## Layout
 
@@ -87,27 +94,30 @@ track plan. Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.
 
 ## Measures
 
-- CI (clean clone of bf49cfe, empty HOME, 8 cores): exit 0, `SIGNOFF PASS` for `signoff/ota.toml` and
-  `SIGNOFF OPEN` for `signoff/shira.toml` (only the rows of the model and logic, which are not built,
-  fail); 3812 s of wall time and 22,240 core-seconds (user and system time of every process of
-  `.ci/run`), against a budget of 10,000 core-seconds, which is not met (`signoff/pending`).
-- Core-seconds by bench in that run (ngspice's own processor time): mismatch 15,061 (40 samples, 376 a
-  sample), residue 2,924 (four corners and the planted fault's rerun at typical), tone 2,654, startup
-  531; the drawn core's `ota` bench and the stage's `loop` bench record no processor time (826 and
-  106 s of wall time for four corners each), and DRC, LVS and extraction took about half a minute.
-- Whole-stage transient (stage and its next stage, about 570 PSP transistors, OTA core extracted with
-  merged fingers), 8 runs side by side: the residue bench took 525 to 640 core-seconds for its 33
-  conversions at reltol 2e-4 (16 to 19 a conversion), a mismatch sample 376 at 1e-4 (15 conversions
-  of the stage without its load and 11 with it). Before the fingers were merged the same benches took
-  1.5 times as long.
-- Other figures of the same run: bootstrapped-switch stress_v 1.30 V typical, 1.21 V slow, 1.18 V
-  slow_hot, 1.42 V fast (over vdd at fast, open: `signoff/pending`); overload_error_mv at most 0.073;
-  output CM at the read instant of the first measured point 24.5 mV typical, 85.4 mV slow (the start-up
-  tail); loop beta 0.27 to 0.33 and OTA unity-gain frequency 241 MHz at slow_hot; swing_gain_db 79.0 dB
-  at slow_hot.
-- `signoff run signoff/ota.toml` alone: the extracted core's own gain 86.47, 90.32, 81.82 and 92.16 dB
-  at typical, slow, slow_hot and fast; DRC, LVS and its planted fault (an input-pair unit's drain on
-  the other fold node, caught by LVS) pass.
+- CI (clean clone of fb1f0b3, empty HOME, 8 cores): exit 0, `SIGNOFF PASS` for `signoff/ota.toml` and
+  `signoff/shira.toml` (21 of 21 rows, 3 of 3 planted faults); 2550 s of wall time and 15,544
+  core-seconds (user and system time of every process of `.ci/run`), against a budget of 12,000 and an
+  aim of 30 minutes, which are not met (`signoff/pending`: out of reach after three attempts).
+- Core-seconds by bench in that run: mismatch 8,373 (40 samples, 209 a sample), tone 2,596, residue
+  2,190 (four corners and the comparator fault's rerun), model 978 (four corners and the model fault's
+  four), model_fit 470, startup 374, loop 148, the drawn core's `ota` bench 148, flow 99, logic 3.
+- Model parameters (`model` bench, block decks on the stage's netlist; typical, slow, slow_hot, fast):
+  eps 1.63e-4, 1.04e-4, 2.55e-4, 0.97e-4; tau 1.40, 1.57, 1.83, 1.02 ns; slew 0.188, 0.183, 0.154,
+  0.230 V/ns; comparator offsets -9.5/+11.5, +3.5/-2.5, -4.5/+9.5, -7.5/+13.5 mV; residue offset 0.019,
+  0.057, 0.016, 0.030 mV; sampled noise 389, 320, 416, 367 uV rms at the residue (a `.noise` estimate:
+  181 uV from the sampling network and 345 uV from the amplify phase at typical); sndr_db 60.29, 60.78,
+  60.09, 60.43 (sfdr 84.4, 84.3, 83.2, 84.0 dB).
+- `model_fit` at typical: 0.032 mV at the read instant; at 28, 31 and 35 ns of the conversion the model
+  misses the transistors by 145, 12.3 and 0.43 mV (an ideal model by 221, 21.3 and 0.99), because the
+  next stage's held sample pulls the output toward the previous residue at the start of p2 and the
+  model starts from 0 (`doc/design-notes.md`).
+- Logic: 0 failures in 18,369 checked samples (ideal model, and comparator offsets of +-50 mV both
+  ways with gain error, offset and noise), 0 unknown outputs after reset; flow at 20 MHz: setup slack
+  23.66 ns, hold slack 0.19 ns (worst of the slow and fast corners, 5% derate), 0 route violations,
+  2313.4 um2 of cells.
+- Other figures of the same run: bootstrapped-switch stress_v 1.30 V typical, 1.19 V slow, 1.18 V
+  slow_hot, 1.42 V fast (over vdd at fast, open: `signoff/pending`); loop beta 0.27 to 0.33 and OTA
+  unity-gain frequency 241 MHz at slow_hot; swing_gain_db 79.0 dB at slow_hot.
 
 ## Set-up and use
 

@@ -35,7 +35,7 @@ CMFB are drawn (`layout/ota_core.py`), and every other block is a hand-written s
 
 The benches drive each reference through 50 ohm with 20 pF of decoupling, and each phase through 50
 ohm with 100 ps edges. The power figures are from the residue bench (vdd alone, over the 26 sweep
-conversions, CI run of f933efe) and exclude the references and the bias current. Only the typical
+conversions, CI run of fb1f0b3) and exclude the references and the bias current. Only the typical
 figure is a row.
 
 ## Timing
@@ -64,81 +64,80 @@ Each row of `signoff/shira.limits.toml` and `signoff/ota.limits.toml`, with its 
 value at each corner. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
-The transistor rows come from the CI run of f933efe (clean clone, 8 cores, `signoff run
-signoff/shira.toml` and `signoff run signoff/ota.toml`, their `spec/values.csv`). That run ended with
-exit 0, `SIGNOFF PASS` for `signoff/ota.toml` and `SIGNOFF OPEN` for `signoff/shira.toml`, whose only
-failed rows were those of the model, logic and flow, which it did not have. Their netlist is the drawn OTA core (the OTA
-with its four boosters, and the CMFB) extracted from its layout, with capacitance and the fingers of
-each transistor merged, and every other block from its schematic with estimated wire loads ("core
-extracted" below, "schematic" in signoff's own tables). `ota_alone_gain` is the drawn core alone in
-the same loop bench ("layout"). The held-sample SFDR row, which the specification asks on the
-schematic, was run with the extracted core too. Mismatch rows give the worst of 40 fixed-seed samples
-at slow.
+Every row comes from the CI run of fb1f0b3 (clean clone, 8 cores, `signoff run signoff/shira.toml`
+and `signoff run signoff/ota.toml`, their `spec/values.csv`), which ended with exit 0 and `SIGNOFF
+PASS` for both. The transistor rows' netlist is the drawn OTA core (the OTA with its four boosters, and
+the CMFB) extracted from its layout, with capacitance and the fingers of each transistor merged, and
+every other block from its schematic with estimated wire loads ("core extracted" below, "schematic" in
+signoff's own tables). `ota_alone_gain` is the drawn core alone in the same loop bench ("layout"). The
+held-sample SFDR row, which the specification asks on the schematic, was run with the extracted core
+too. Mismatch rows give the worst of 40 fixed-seed samples at slow. The model rows come from the
+real-number model, whose parameters the `model` bench takes from block simulations of the same
+netlist at each corner; the logic rows from Icarus, the flow rows from the stock OpenROAD flow.
 
-The model, logic and flow rows have no bench in the configuration of f933efe. Their figures are from
-runs made outside CI on the working tree, marked "scratch run, not CI", and they will be replaced by
-those of the next CI run.
-
-| row | limit | typical | slow | slow_hot | fast | unit | source | run |
-|---|---|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.094 | 0.181 | 0.089 | 0.164 | mV | core extracted | CI f933efe |
-| function_typical | <= 0 | 0 |  |  |  | points | core extracted | CI f933efe |
-| function | <= 0 | 0 | 0 | 0 | 0 | points | core extracted | CI f933efe |
-| power | <= 4.0 | 1.639 |  |  |  | mW | core extracted | CI f933efe |
-| startup | <= 20 | 3 | 4 | 3 | 3 | cycles | core extracted | CI f933efe |
-| ota_gain | >= 78 | 86.20 | 90.17 | 81.61 | 91.76 | dB | core extracted | CI f933efe |
-| loop_pm | >= 60 | 78.62 | 78.73 | 79.44 | 76.61 | deg | core extracted | CI f933efe |
-| boost_pm | >= 45 | 54.41 | 50.38 | 59.15 | 47.18 | deg | core extracted | CI f933efe |
-| cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | core extracted | CI f933efe |
-| boost_speed | >= 1.0 | 1.177 | 1.190 | 1.182 | 1.134 | ratio | core extracted | CI f933efe |
-| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61, unmet |  | dB | core extracted | CI f933efe |
-| threshold_offset | <= 60 |  | 30.5 |  |  | mV | core extracted | CI f933efe |
-| residue_range | <= 500 |  | 313.4 |  |  | mV | core extracted | CI f933efe |
-| sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | core extracted | CI f933efe |
-| model_agreement | <= 0.3 | 0.053 |  |  |  | mV | model against transistors | scratch run, not CI |
-| model_sndr | >= 58 | 60.28 | 60.78 | not run | not run | dB | model | scratch run, not CI |
-| model_sndr_stretch (stretch) | >= 60 | 60.28 | 60.78 | not run | not run | dB | model | scratch run, not CI |
-| logic_bench | <= 0 | 0 |  |  |  | failures | model and RTL | scratch run, not CI |
-| logic_reset | <= 0 | 0 |  |  |  | outputs | RTL | scratch run, not CI |
-| flow_period | <= 50 | 50 (20 MHz) |  |  |  | ns | routed logic | scratch run, not CI |
-| flow_setup | >= 0 | 23.66 |  |  |  | ns | routed logic | scratch run, not CI |
-| flow_hold | >= 0 | 0.19 |  |  |  | ns | routed logic | scratch run, not CI |
-| flow_violations | <= 0 | 0 |  |  |  | violations | routed logic | scratch run, not CI |
-| ota_alone_gain | >= 78 | 86.20 | 90.17 | 81.61 | 91.76 | dB | layout | CI f933efe |
+| row | limit | typical | slow | slow_hot | fast | unit | source |
+|---|---|---|---|---|---|---|---|
+| residue_error | <= 1.0 | 0.094 | 0.181 | 0.089 | 0.164 | mV | core extracted |
+| function_typical | <= 0 | 0 |  |  |  | points | core extracted |
+| function | <= 0 | 0 | 0 | 0 | 0 | points | core extracted |
+| power | <= 4.0 | 1.639 |  |  |  | mW | core extracted |
+| startup | <= 20 | 3 | 4 | 3 | 3 | cycles | core extracted |
+| ota_gain | >= 78 | 86.20 | 90.17 | 81.61 | 91.76 | dB | core extracted |
+| loop_pm | >= 60 | 78.62 | 78.73 | 79.44 | 76.61 | deg | core extracted |
+| boost_pm | >= 45 | 54.41 | 50.38 | 59.15 | 47.18 | deg | core extracted |
+| cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | core extracted |
+| boost_speed | >= 1.0 | 1.177 | 1.190 | 1.182 | 1.134 | ratio | core extracted |
+| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61, unmet |  | dB | core extracted |
+| threshold_offset | <= 60 |  | 30.5 |  |  | mV | core extracted |
+| residue_range | <= 500 |  | 313.4 |  |  | mV | core extracted |
+| sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | core extracted |
+| model_agreement | <= 0.3 | 0.032 |  |  |  | mV | model against transistors |
+| model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model |
+| model_sndr_stretch (stretch) | >= 60 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model |
+| logic_bench | <= 0 | 0 |  |  |  | failures | model and RTL |
+| logic_reset | <= 0 | 0 |  |  |  | outputs | RTL |
+| flow_period | <= 50 | 50 (20 MHz) |  |  |  | ns | routed logic |
+| flow_setup | >= 0 | 23.66 |  |  |  | ns | routed logic |
+| flow_hold | >= 0 | 0.19 |  |  |  | ns | routed logic |
+| flow_violations | <= 0 | 0 |  |  |  | violations | routed logic |
+| ota_alone_gain | >= 78 | 86.20 | 90.17 | 81.61 | 91.76 | dB | layout |
 
 Notes on the table:
-- model_sndr and its stretch row apply at every corner, and the scratch runs cover typical and slow
-  only. The SNDR is taken over 4096 coherent samples of a 9.37988 MHz full-scale tone with an ideal
-  9-bit back-end.
+- The SNDR is taken over 4096 coherent samples of a 9.37988 MHz full-scale tone with an ideal 9-bit
+  back-end and the correction RTL.
+- model_agreement is the worst of the 13 sweep points at the read instant. At 28, 31 and 35 ns of the
+  conversion the model misses the transistors by 145, 12.3 and 0.43 mV (an ideal model by 221, 21.3
+  and 0.99 mV): at the start of p2 the next stage's held sample pulls the output toward the previous
+  residue, and the model starts from 0.
 - logic_bench checked 18,369 samples. The flow row's slacks are the worst of its slow and fast
-  corners with a 5% derate, and the routed logic has an area of 2313.4 um2. The flow ran at 20 MHz,
-  the 50 ns period of `flow/constraint.sdc`.
-- ota_alone_gain and ota_gain are equal in this run because both run `benches/loop.sp` on the same
-  merged extraction of the drawn core.
+  corners with a 5% derate, and the routed logic has 2313.4 um2 of cells. The flow ran at 20 MHz, the
+  50 ns period of `flow/constraint.sdc`.
+- ota_alone_gain and ota_gain are equal because both run `benches/loop.sp` on the same merged
+  extraction of the drawn core.
 
-Other figures of the CI run of f933efe (core extracted, not rows): overload_error_mv 0.014, 0.075,
-0.029 and 0.014 mV at typical, slow, slow_hot and fast; stress_v of the bootstrapped switches 1.298,
-1.191, 1.181 and 1.416 V; OTA unity-gain frequency in the loop 303.6, 358.3, 240.7 and 406.4 MHz;
-residue_error_mv of the 40 mismatch samples at most 5.385 mV.
+Other figures of the same run (core extracted, not rows): overload_error_mv 0.014, 0.075, 0.029 and
+0.014 mV at typical, slow, slow_hot and fast; stress_v of the bootstrapped switches 1.298, 1.191,
+1.181 and 1.416 V; OTA unity-gain frequency in the loop 303.6, 358.3, 240.7 and 406.4 MHz.
 
 ## Model parameters
 
-The real-number model takes these from block simulations at each corner (scratch run, not CI). The
+The real-number model takes these from block simulations at each corner (CI run of fb1f0b3). The
 sampled noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
-| parameter | typical | slow | unit |
-|---|---|---|---|
-| eps (gain error) | 1.6257e-4 | 1.036e-4 | |
-| tau | 1.398 | 1.569 | ns |
-| sr | 0.1876 | 0.1829 | V/ns |
-| off_hi | -9.5 | +3.5 | mV |
-| off_lo | +11.5 | -2.5 | mV |
-| v_os | 0.040 | 0.057 | mV |
-| sampled noise (`.noise` estimate) | 389.2 | 320.4 | uV rms |
-| of which sampling, amplify (`.noise` estimate) | 181.1, 344.6 | | uV rms |
-| sfdr_db of the model run | 83.68 | 84.34 | dB |
-| enob of the model run | 9.721 | 9.80 | bits |
+| parameter | typical | slow | slow_hot | fast | unit |
+|---|---|---|---|---|---|
+| eps (gain error) | 1.626e-4 | 1.036e-4 | 2.552e-4 | 0.966e-4 | |
+| tau | 1.398 | 1.569 | 1.825 | 1.016 | ns |
+| sr | 0.1876 | 0.1829 | 0.1540 | 0.2296 | V/ns |
+| off_hi | -9.5 | +3.5 | -4.5 | -7.5 | mV |
+| off_lo | +11.5 | -2.5 | +9.5 | +13.5 | mV |
+| v_os | 0.019 | 0.057 | 0.016 | 0.030 | mV |
+| sampled noise (`.noise` estimate) | 389.2 | 320.4 | 416.1 | 367.3 | uV rms |
+| sfdr_db of the model run | 84.42 | 84.34 | 83.17 | 83.97 | dB |
+| enob of the model run | 9.72 | 9.80 | 9.69 | 9.75 | bits |
+
+At typical the noise is 181.1 uV rms from the sampling network and 344.6 uV from the amplify phase.
 
 ## Unmet and open
 
@@ -146,19 +145,17 @@ devices are silent in transient.
 - ota_gain is met at the four sign-off corners but not at the range crossing ff, 1.08 V, 85 C with bcs
   passives: 76.47 dB against 78 on the schematic (`make crossings`, `doc/crossings.md`).
 - The bootstrapped switches' device stress exceeds vdd at clock edges, with stress_v at 1.416 V at
-  fast in this run (vdd 1.32 V). It is not fixed and not shown harmless.
-- The planted circuit fault that must move a figure of the model is not yet written.
-- CI exceeds its budget of 10,000 core-seconds. The CI run of f933efe took 15,432 (3337 s of wall
-  time on 8 cores), of which the 40 mismatch samples took 9,286.
-- The model, logic and flow rows have not yet run in CI.
+  fast (vdd 1.32 V). It is not fixed and not shown harmless.
+- CI exceeds its budget of 12,000 core-seconds: the CI run of fb1f0b3 took 15,544 (2550 s of wall
+  time on 8 cores), of which the 40 mismatch samples took 8,373.
 
 These items stand in `signoff/pending`.
 
 ## Plots
 
-Each plot below was made from the CI run of f933efe by
+Each plot below was made from the CI run of fb1f0b3 by
 
-    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of f933efe"
+    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of fb1f0b3"
 
 where CLONE is the clean clone that CI ran in. The generator reads the benches' logs with the readers of the post
 scripts in `benches/post/`, and it needs matplotlib.

@@ -287,6 +287,11 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   40 samples' searches alone take about 6,000 core-seconds, and the residue, tone, startup and loop
   benches about 5,600 more at their loosest tolerances: the 10,000 budget is out of reach without a
   threshold search that takes fewer whole-stage conversions than a bisection of 1 mV does.
+- CI after these attempts: 15,432 core-seconds and 3337 s (clean clone of f933efe; mismatch 9,286,
+  tone 3,035, residue 2,252, startup 395, the two loop benches 307; other simulations shared the machine),
+  and with the model, logic and flow benches in, 15,544 and 2550 s (clean clone of fb1f0b3; mismatch
+  8,373, tone 2,596, residue 2,190, model 978 with its fault's four runs, model_fit 470, startup 374,
+  loop 148, ota 148, flow 99, logic 3), against 12,000 and 30 minutes.
 - The comparators' thresholds come out on a few values across seeds (the low one at -0.1195 V for
   four of six seeds) and one step of the bisection flips with the integration method: the decision
   near a threshold depends on more than the input (the memory noted above). Open, not yet traced.
