@@ -4,7 +4,8 @@ values.csv that `signoff run` leaves (build/signoff/shira/spec/values.csv by def
     python3 scripts/results_table.py [VALUES_CSV] [PENDING] [--also LIMITS VALUES_CSV]...
 
 --also adds the rows of another configuration's limits file from its own values.csv (the drawn OTA
-core's signoff/ota.limits.toml). The netlist column gives signoff's word for what each row simulated.
+core's signoff/ota.limits.toml). The netlist column gives signoff's word for what each row simulated,
+the source column whether the figure comes from transistors, the model or the RTL (by its bench).
 
 Each cell is the worst value of its row at that corner (the largest for a row with a max, the least for
 a row with a min); mismatch rows say how many samples they hold. A row with no value prints "not built"
@@ -17,6 +18,8 @@ import re
 import sys
 
 CORNERS = ["typical", "slow", "slow_hot", "fast"]
+# benches whose figures don't come from a transistor simulation alone
+SOURCE_OF_BENCH = {"model": "model", "model_fit": "model and transistors", "logic": "RTL", "flow": "RTL"}
 LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "shira.limits.toml")
 
 
@@ -69,8 +72,8 @@ def read_values(path, netlists=None):
 def table(got, rows, pend, netlists=None):
     """The markdown lines of the table."""
     netlists = netlists or {}
-    out = ["| row | limit | " + " | ".join(CORNERS) + " | unit | netlist |",
-           "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    out = ["| row | limit | " + " | ".join(CORNERS) + " | unit | source | netlist |",
+           "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for name, figure, bound, unit, stretch in rows:
         cells = []
         worst_is_max = bound.startswith("<=")
@@ -88,7 +91,8 @@ def table(got, rows, pend, netlists=None):
             cells = ["not built" if built else "not measured"] + [""] * (len(CORNERS) - 1)
         label = name + (" (stretch)" if stretch else "")
         netlist = ", ".join(sorted(netlists.get(name, ())))
-        out.append("| %s | %s | %s | %s | %s |" % (label, bound, " | ".join(cells), unit, netlist))
+        source = SOURCE_OF_BENCH.get(figure.split(".")[0], "transistors")
+        out.append("| %s | %s | %s | %s | %s | %s |" % (label, bound, " | ".join(cells), unit, source, netlist))
     return out
 
 

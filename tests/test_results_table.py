@@ -80,8 +80,10 @@ def test_netlist_column_and_second_configuration(tmp_path):
     assert r.returncode == 0, r.stderr
     lines = r.stdout.splitlines()
     assert cell(lines, "ota_alone_gain", "slow_hot") == "81.8"
-    assert lines[-1].rstrip().endswith("| dB | layout |")
-    assert next(l for l in lines if l.startswith("| sfdr ")).rstrip().endswith("| schematic |")
+    assert lines[-1].rstrip().endswith("| dB | transistors | layout |")
+    assert next(l for l in lines if l.startswith("| sfdr ")).rstrip().endswith("| transistors | schematic |")
+    assert next(l for l in lines if l.startswith("| model_sndr ")).rstrip().endswith("| dB | model |  |")
+    assert next(l for l in lines if l.startswith("| logic_bench ")).rstrip().endswith("| RTL |  |")
 
 
 def test_second_configuration_missing_fails(tmp_path):

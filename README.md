@@ -37,40 +37,41 @@ The table gives the worst value of each row at each corner from the CI run of fb
 row of the stage is simulated with the drawn OTA core (`shira_ota` with its four boosters, and
 `shira_cmfb`) extracted from its layout (capacitance, the fingers of each transistor merged by `make
 extract`) and every other block from its schematic with estimated wire loads; signoff calls such a
-mixed netlist "schematic". The model rows come from the real-number model (`model/shira_stage.sv`),
-whose parameters the `model` bench takes from block simulations on that same netlist at each corner;
-the logic rows from Icarus and the flow rows from the stock OpenROAD flow ("configured"). The last row,
+mixed netlist "schematic". The source column says where each figure comes from: transistors, the
+real-number model (`model/shira_stage.sv`, whose parameters the `model` bench takes from block
+simulations on that same netlist at each corner; `model_fit` compares it with the transistors), or
+the RTL (Icarus, and the stock OpenROAD flow, "configured"). The last row,
 `ota_alone_gain`, is the drawn core alone ("layout"). Mismatch rows give the worst of 40 fixed-seed
 samples at slow. Stretch rows gate nothing (the OTA's gain at slow_hot, 81.61 dB, misses the stretch
 bound of 85). `doc/datasheet.md` gives every figure with its source and run; what is open is in
 `signoff/pending`.
 
-| row | limit | typical | slow | slow_hot | fast | unit | netlist |
-|---|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.094 | 0.181 | 0.089 | 0.164 | mV | schematic |
-| function_typical | <= 0 | 0 |  |  |  | points | schematic |
-| function | <= 0 | 0 | 0 | 0 | 0 | points | schematic |
-| power | <= 4.0 | 1.639 |  |  |  | mW | schematic |
-| startup | <= 20 | 3 | 4 | 3 | 3 | cycles | schematic |
-| ota_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | schematic |
-| loop_pm | >= 60 | 78.62 | 78.73 | 79.44 | 76.61 | deg | schematic |
-| boost_pm | >= 45 | 54.41 | 50.38 | 59.15 | 47.18 | deg | schematic |
-| cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | schematic |
-| boost_speed | >= 1.0 | 1.177 | 1.19 | 1.182 | 1.134 | ratio | schematic |
-| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61 |  | dB | schematic |
-| threshold_offset | <= 60 |  | 30.5 (40 samples) |  |  | mV | schematic |
-| residue_range | <= 500 |  | 313.4 (40 samples) |  |  | mV | schematic |
-| sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | schematic |
-| model_agreement | <= 0.3 | 0.03206 |  |  |  | mV | schematic |
-| model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | schematic |
-| model_sndr_stretch (stretch) | >= 60 | 60.29 | 60.78 | 60.09 | 60.43 | dB | schematic |
-| logic_bench | <= 0 | 0 |  |  |  | failures | configured |
-| logic_reset | <= 0 | 0 |  |  |  | outputs | configured |
-| flow_period | <= 50 | 50 |  |  |  | ns | configured |
-| flow_setup | >= 0 | 23.66 |  |  |  | ns | configured |
-| flow_hold | >= 0 | 0.1945 |  |  |  | ns | configured |
-| flow_violations | <= 0 | 0 |  |  |  | violations | configured |
-| ota_alone_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | layout |
+| row | limit | typical | slow | slow_hot | fast | unit | source | netlist |
+|---|---|---|---|---|---|---|---|---|
+| residue_error | <= 1.0 | 0.094 | 0.181 | 0.089 | 0.164 | mV | transistors | schematic |
+| function_typical | <= 0 | 0 |  |  |  | points | transistors | schematic |
+| function | <= 0 | 0 | 0 | 0 | 0 | points | transistors | schematic |
+| power | <= 4.0 | 1.639 |  |  |  | mW | transistors | schematic |
+| startup | <= 20 | 3 | 4 | 3 | 3 | cycles | transistors | schematic |
+| ota_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | transistors | schematic |
+| loop_pm | >= 60 | 78.62 | 78.73 | 79.44 | 76.61 | deg | transistors | schematic |
+| boost_pm | >= 45 | 54.41 | 50.38 | 59.15 | 47.18 | deg | transistors | schematic |
+| cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | transistors | schematic |
+| boost_speed | >= 1.0 | 1.177 | 1.19 | 1.182 | 1.134 | ratio | transistors | schematic |
+| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61 |  | dB | transistors | schematic |
+| threshold_offset | <= 60 |  | 30.5 (40 samples) |  |  | mV | transistors | schematic |
+| residue_range | <= 500 |  | 313.4 (40 samples) |  |  | mV | transistors | schematic |
+| sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | transistors | schematic |
+| model_agreement | <= 0.3 | 0.03206 |  |  |  | mV | model and transistors | schematic |
+| model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model | schematic |
+| model_sndr_stretch (stretch) | >= 60 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model | schematic |
+| logic_bench | <= 0 | 0 |  |  |  | failures | RTL | configured |
+| logic_reset | <= 0 | 0 |  |  |  | outputs | RTL | configured |
+| flow_period | <= 50 | 50 |  |  |  | ns | RTL | configured |
+| flow_setup | >= 0 | 23.66 |  |  |  | ns | RTL | configured |
+| flow_hold | >= 0 | 0.1945 |  |  |  | ns | RTL | configured |
+| flow_violations | <= 0 | 0 |  |  |  | violations | RTL | configured |
+| ota_alone_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | transistors | layout |
 
 At the range crossings (`make crossings`, schematic, `doc/crossings.md`) every row holds except
 ota_gain at ff, 1.08 V, 85 C with bcs passives: 76.47 dB against 78 (in `signoff/pending`).
