@@ -287,6 +287,10 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   40 samples' searches alone take about 6,000 core-seconds, and the residue, tone, startup and loop
   benches about 5,600 more at their loosest tolerances: the 10,000 budget is out of reach without a
   threshold search that takes fewer whole-stage conversions than a bisection of 1 mV does.
+- CI stopped in `make extract` once `signoff/ota.toml` named the merged netlists as its extraction
+  (`extracted = ...merged.spice`): `signoff extract` on that configuration wants those files, which
+  only the merge after it writes. Fix: `make extract` runs on `layout/extract.toml`, the drawn cells
+  alone, and both sign-off configurations name the merged netlists.
 - CI after these attempts: 15,432 core-seconds and 3337 s (clean clone of f933efe; mismatch 9,286,
   tone 3,035, residue 2,252, startup 395, the two loop benches 307; other simulations shared the machine),
   and with the model, logic and flow benches in, 15,544 and 2550 s (clean clone of fb1f0b3; mismatch
@@ -390,6 +394,10 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   resistor on the bias input, and backward Euler did not cure it. Cause not found. Fix, for the
   figures: the command runs the deck with gear and, where gear's first point fails, once more with
   trap (`shira_model.amp_run`, tested); at typical both give tau 1.398 ns and sr 0.1876 V/ns.
+- The step method was first passed to `amp.sp` as a sourced `*ng_script` file holding `option
+  method=...`: ngspice ran it without error, but the option did not reach the following `tran` (the
+  run failed exactly as gear did). Fix: a `.csparam step_trap` in an included file, and the option set
+  inline in the control block.
 - Model fault (`tests/faults/mdac_dac_gates_swapped.patch`, D = 0 and D = -1 on each other's DAC
   gates, caught by model_sndr: 14.4 dB at typical, slow_hot and fast): a slip in a block simulated
   from its layout changes nothing that is simulated, so the slip is in `shira_stage`. At slow the
