@@ -1,12 +1,3 @@
-# SHIRA: 1.5-bit front-end stage of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2.
-#   make sim                         the main job: residue bench at typical, 13 points printed
-#   make test                        CI's test command: unit tests, then signoff run on every config
-#   make bench B=NAME CORNER=typical one bench at one corner (add SAMPLES=4 for mismatch draws)
-#   make block B=comp CORNER=slow    one block bench (comp, switch) at one corner
-#   make crossings JOBS=3            comp, switch, loop and residue at the range crossings (not in CI)
-#   make layout                      the drawn OTA core into build/gds/ (make layout-png: doc/ota_core.png)
-#   make extract                     its extracted netlists, fingers merged, into build/extracted/
-#   make plots                       the datasheet's plots (doc/*.png) from the last signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
 B ?= residue
@@ -41,8 +32,7 @@ crossings:
 layout:
 	$${PYTHON_EXE:-python3} layout/ota_core.py
 
-# the core's netlist as signoff extracts it (layout/extract.toml), its fingers merged
-# (layout/merge_fingers.py) for the simulations of signoff/ota.toml and signoff/shira.toml
+# extracted netlists of the drawn cells, fingers merged
 DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb
 extract: layout
 	signoff extract layout/extract.toml $(DRAWN)
@@ -51,7 +41,7 @@ extract: layout
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_ota.gds -rd cell=shira_ota -rd out=doc/ota_core.png
 
-# the datasheet's plots (doc/*.png) from the last signoff run of signoff/shira.toml
+# datasheet plots from the last signoff run
 plots:
 	$(PYTHON) doc/plots/plots.py build/signoff/shira doc/
 

@@ -1,28 +1,13 @@
 SHIRA comparators: both comparators clocked by the phase buffer, with the DAC control logic
-* The comparators' shortest block bench. Bench timeline (T = 50 ns, a p2 phase first so the
-* threshold network starts from a defined reset): p2 high 0-24 ns, p1 25-49 ns, p1e 25-48.5 ns;
-* the comparators decide at clkc's rise just after p1e falls (48.5 ns + 50 k).
-* Thresholds: a bisection of 9 one-cycle runs (resolution 0.25 mV), comp+ and comp- at once, each on its
-* own input pair (50 ohm sources), so one search does not disturb the other. Each run starts from the
-* operating point, so the latch's previous state is the same in every step (no memory of the last
-* decision is measured here).
-* Then one 3-cycle run at the found thresholds +-10 mV: decision delay (clkc rise to d, both edges,
-* both comparators; and to the stage outputs dhi, dlo), the charge each comparator takes from its input
-* sources around the decision (kickback: the p1 switches opening, the latch behind them), idle supply
-* current, phase-buffer edges (10-90%) and the q1e-to-clkc skew, the q2-to-DAC-gate delay, and a second
-* shira_dacctl driven by late chi / clo edges while q2 is high (late, metastable decision): its delay
-* and the gap between one DAC gate falling and the next one rising (break before make).
-* Prints: thr_hi_mv, thr_lo_mv, threshold_error_mv, delay_ps, dout_ps, q2gate_ps, dac_delay_ps, bbm_ps,
-*         kick_fc, static_ua, edge_ps, skew_ps, gate_max_v (highest latch input), wrong_decisions (must be 0).
 
 .param va1=0.125 va2=0.125 vb1=-0.125 vb2=-0.125
 .csparam vdd={vdd}
-* rshunt: 1e12 ohm from each node to ground lets the operating point converge at slow, where the top
-* plates float (caps and off switches only) and the latches sit at their balance point; it is a
-* 60 ms time constant on a 60 fF node, far beyond the bench's 160 ns.
+* rshunt lets the operating point converge at slow, where the top plates float and the latches
+* balance. It is a 60 ms time constant on 60 fF, far beyond the bench's 160 ns.
 .options method=gear reltol=1e-4 noinit rshunt=1e12
 
-* ---------------- supplies and references (references through 50 ohm, 20 pF decoupling) ----------------
+* SUPPLIES AND REFERENCES
+* references through 50 ohm, 20 pF decoupling
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm0 cm0 0 {vdd/2}
@@ -35,7 +20,9 @@ Ccm vcm 0 20p
 Crp vrefp 0 20p
 Crn vrefn 0 20p
 
-* ---------------- phases: 100 ps edges through 50 ohm ----------------
+* PHASES
+* p2 first, so the threshold network starts from a reset
+* 100 ps edges through 50 ohm
 Vp1 p1s 0 PULSE(0 {vdd} 25n 100p 100p 23.9n 50n)
 Vp1e p1es 0 PULSE(0 {vdd} 25n 100p 100p 23.4n 50n)
 Vp2 p2s 0 PULSE(0 {vdd} 0 100p 100p 23.9n 50n)
@@ -43,8 +30,9 @@ Rp1 p1s p1 50
 Rp1e p1es p1e 50
 Rp2 p2s p2 50
 
-* ---------------- inputs: differential about vcm, through 50 ohm; each comparator its own pair ----------------
-* cycle 1 at va1, cycle 2 at va2, cycle 3 at va1 (changes inside p2, away from any decision)
+* INPUTS
+* one differential pair for each comparator, so one search does not disturb the other
+* va1, va2, va1 in cycles 1 to 3, changing inside p2
 Vipa ipas cm0 PWL(0 {va1/2} 55n {va1/2} 55.2n {va2/2} 105n {va2/2} 105.2n {va1/2})
 Vina inas cm0 PWL(0 {-va1/2} 55n {-va1/2} 55.2n {-va2/2} 105n {-va2/2} 105.2n {-va1/2})
 Vipb ipbs cm0 PWL(0 {vb1/2} 55n {vb1/2} 55.2n {vb2/2} 105n {vb2/2} 105.2n {vb1/2})
@@ -54,16 +42,15 @@ Rina inas vinna 50
 Ripb ipbs vinpb 50
 Rinb inbs vinnb 50
 
-* ---------------- the blocks ----------------
+* THE BLOCKS
 Xph p1 p1e p2 q1 q1b q1e q1eb q2 q2b clkc vdd vss shira_phbuf
-* comp+ : threshold +Vref/4 ; comp- : threshold -Vref/4 (reference ends swapped)
+* comp+ at +Vref/4, comp- at -Vref/4 with its reference ends swapped
 Xcp vinpa vinna vrefp vrefn vcm clkc q1 q1b q2 q2b dp vdd vss shira_comp
 Xcm vinpb vinnb vrefn vrefp vcm clkc q1 q1b q2 q2b dm vdd vss shira_comp
 Xdac dp dm q2 q2b dpos dposb dmid dmidb dneg dnegb dhi dlo vdd vss shira_dacctl
 
-* ---------------- loads (estimates of the rest of the stage) ----------------
-* q1, q1b: four bootstrapped switches' clocks (~90 fF beside the comparators); q2, q2b: DAC, feedback
-* and reset switches (~90 fF); q1e, q1eb: two top-plate switches and the CMFB (~45 fF); clkc: wire.
+* LOADS
+* estimates of the rest of the stage on the phase lines
 XLq1 q1 0 cparasitic c=90f
 XLq1b q1b 0 cparasitic c=90f
 XLq2 q2 0 cparasitic c=90f
@@ -71,7 +58,7 @@ XLq2b q2b 0 cparasitic c=90f
 XLq1e q1e 0 cparasitic c=45f
 XLq1eb q1eb 0 cparasitic c=45f
 XLck clkc 0 cparasitic c=5f
-* DAC gate outputs: two switch gates each (~60 fF); dhi, dlo: 20 fF of the logic
+* DAC gates, two switch gates each, and the logic on dhi and dlo
 XLdp dpos 0 cparasitic c=60f
 XLdpb dposb 0 cparasitic c=60f
 XLdm dmid 0 cparasitic c=60f
@@ -81,15 +68,15 @@ XLdnb dnegb 0 cparasitic c=60f
 XLdhi dhi 0 cparasitic c=20f
 XLdlo dlo 0 cparasitic c=20f
 
-* ---------------- late-decision test of a second shira_dacctl (own supply, so idle current is clean) ----------------
-* q2 is high 100-124 ns: chi rises at 106 ns (mid -> pos), falls at 112 ns (pos -> mid),
-* clo falls at 118 ns (mid -> neg); edges 100 ps through 50 ohm.
+* LATE-DECISION TEST
+* a second shira_dacctl on its own supply, so the idle current stays clean
+* mid to pos at 106 ns, pos to mid at 112 ns, mid to neg at 118 ns, all while q2 is high
 Vdd2 vdd2 0 {vdd}
 Vchl chls 0 PWL(0 0 106n 0 106.1n {vdd} 112n {vdd} 112.1n 0)
 Vcll clls 0 PWL(0 {vdd} 118n {vdd} 118.1n 0)
 Rchl chls chl 50
 Rcll clls cll 50
-* its q2 / q2b come from their own bench sources (same timing as p2), so the phase buffer sees the stage's load
+* own q2 and q2b sources, so the phase buffer keeps the stage's load
 Vq2l q2ls 0 PULSE(0 {vdd} 0 100p 100p 23.9n 50n)
 Vq2bl q2bls 0 PULSE({vdd} 0 0 100p 100p 23.9n 50n)
 Rq2l q2ls q2l 50
@@ -114,7 +101,9 @@ set vh = $&vdd
 let vhalf = vdd/2
 set vmid = $&vhalf
 
-* ---- bisection: thresholds of comp+ (around +125 mV) and comp- (around -125 mV), 9 one-cycle runs ----
+* THRESHOLD BISECTION
+* nine one-cycle runs for both comparators at once, to 0.25 mV
+* Each run starts from the operating point, so no memory of the last decision is measured.
 set loa = 0.0625
 set hia = 0.1875
 set lob = -0.1875
@@ -156,14 +145,15 @@ if e2 > e1
   let threshold_error_mv = e2
 end
 print thr_hi_mv thr_lo_mv threshold_error_mv
-* a search that never left an end of its window found no threshold: say so (no figure is faked)
+* a search stuck at a window end found no threshold
 if thr_hi_mv > 187 or thr_hi_mv < 63 or thr_lo_mv < -187 or thr_lo_mv > -63
   echo "ERROR: threshold outside the search window"
 end
 set thai = $&tha
 set thbi = $&thb
 
-* ---- 3-cycle run at the thresholds +-10 mV: d = 0, 1, 0 for both comparators ----
+* THREE-CYCLE RUN
+* inputs at the thresholds +-10 mV
 let a1 = tha - 0.01
 let a2 = tha + 0.01
 let b1 = thb - 0.01
@@ -179,7 +169,7 @@ alterparam vb2 = $sb2
 reset
 tran 100p 160n
 let vm = $vmid
-* check that the decisions are the expected ones
+* decisions, expected 0, 1, 0
 meas tran d1a find v(dp) at=60n
 meas tran d2a find v(dp) at=110n
 meas tran d3a find v(dp) at=159n
@@ -187,14 +177,14 @@ meas tran d1b find v(dm) at=60n
 meas tran d2b find v(dm) at=110n
 meas tran d3b find v(dm) at=159n
 let bad = (d1a gt vm) + (d2a lt vm) + (d3a gt vm) + (d1b gt vm) + (d2b lt vm) + (d3b gt vm)
-* decision delay: clkc rise (50%) to d (50%), rising in cycle 2, falling in cycle 3
+* decision delay, clkc to d, both edges
 meas tran tdra trig v(clkc) val=$vmid rise=1 td=95n targ v(dp) val=$vmid rise=1 td=95n
 meas tran tdfa trig v(clkc) val=$vmid rise=1 td=145n targ v(dp) val=$vmid fall=1 td=145n
 meas tran tdrb trig v(clkc) val=$vmid rise=1 td=95n targ v(dm) val=$vmid rise=1 td=95n
 meas tran tdfb trig v(clkc) val=$vmid rise=1 td=145n targ v(dm) val=$vmid fall=1 td=145n
 let delay_ps = 1e12*max(max(tdra, tdfa), max(tdrb, tdfb))
 print delay_ps
-* kickback: charge through each input source's 50 ohm from 0.2 ns before to 3 ns after clkc rises, cycle 2
+* kickback, input charge from 0.2 ns before to 3 ns after clkc rises
 meas tran clkr when v(clkc)=$vmid rise=1 td=95n
 let tk1 = clkr - 0.2n
 let tk2 = clkr + 3n
@@ -206,22 +196,22 @@ meas tran qkpb integ i(vipb) from=$stk1 to=$stk2
 meas tran qknb integ i(vinb) from=$stk1 to=$stk2
 let kick_fc = 1e15*max(max(abs(qkpa), abs(qkna)), max(abs(qkpb), abs(qknb)))
 let kick_diff_fc = 1e15*max(abs(qkpa - qkna), abs(qkpb - qknb))
-* charge each input takes per cycle when p1 starts (bottom plates from vcm to the input, switch charge)
+* tracking charge at the start of p1
 meas tran qtpa integ i(vipa) from=74n to=80n
 let track_fc = 1e15*abs(qtpa)
 print kick_fc kick_diff_fc track_fc
-* highest latch input (gate of the input pair) over the whole run, both comparators: must stay <= vdd
+* highest latch input gate, both comparators
 meas tran g1 max v(xcp.gp) from=1n to=160n
 meas tran g2 max v(xcp.gn) from=1n to=160n
 meas tran g3 max v(xcm.gp) from=1n to=160n
 meas tran g4 max v(xcm.gn) from=1n to=160n
 let gate_max_v = max(max(g1, g2), max(g3, g4))
 print gate_max_v
-* idle supply current: p2 of cycle 2, nothing switching (60-72 ns)
+* idle supply current in p2
 meas tran iidle avg i(vdd) from=60n to=72n
 let static_ua = 1e6*abs(iidle)
 print static_ua
-* phase buffer edges (10-90%), cycle 2
+* phase buffer edges, 10-90%
 let v10 = 0.1*$vh
 let v90 = 0.9*$vh
 set s10 = $&v10
@@ -244,19 +234,18 @@ let e_a = max(max(max(r1, f1), max(r1b, f1b)), max(max(r1e, f1e), max(r1eb, f1eb
 let e_b = max(max(max(r2, f2), max(r2b, f2b)), max(rck, fck))
 let edge_ps = 1e12*max(e_a, e_b)
 print edge_ps
-* q1e falling (50%) to clkc rising (50%): must be positive
+* q1e fall to clkc rise, must be positive
 meas tran skw trig v(q1e) val=$vmid fall=1 td=95n targ v(clkc) val=$vmid rise=1 td=95n
 let skew_ps = 1e12*skw
 print skew_ps
-* ---- late decision into the second dacctl (q2 high 100-124 ns) ----
-* delay: chi 50% to lpos 50% (rise), chi fall to lmid rise, clo fall to lneg rise
+* LATE DECISION
+* delay from chi or clo to the new DAC gate
 meas tran dd1 trig v(chl) val=$vmid rise=1 targ v(lpos) val=$vmid rise=1 td=105n
 meas tran dd2 trig v(chl) val=$vmid fall=1 targ v(lmid) val=$vmid rise=1 td=111n
 meas tran dd3 trig v(cll) val=$vmid fall=1 targ v(lneg) val=$vmid rise=1 td=117n
 let dac_delay_ps = 1e12*max(max(dd1, dd2), dd3)
 print dac_delay_ps
-* break before make: time from the old gate's last node (x, or xb rising for the PMOS side) reaching 10%
-* off to the new gate's first node starting on (x at 10%, or xb falling to 90%)
+* break before make, from the old gate's last node at 10% off to the new gate's first at 10% on
 meas tran o1 when v(lmid)=$s10 fall=1 td=105n
 meas tran o1b when v(lmidb)=$s90 rise=1 td=105n
 meas tran n1 when v(lpos)=$s10 rise=1 td=105n
@@ -274,9 +263,7 @@ let g2 = min(n2, n2b) - max(o2, o2b)
 let g3 = min(n3, n3b) - max(o3, o3b)
 let bbm_ps = 1e12*min(min(g1, g2), g3)
 print bbm_ps
-* decision to the stage outputs dhi, dlo (d, then two inverters of shira_dacctl): clkc rise to dhi / dlo
-* rising (cycle 2) and falling (cycle 3). The first of the two inverters also makes chib / clob, which
-* with chi / clo is all that the DAC control's request gates wait for before q2 rises.
+* clkc to the stage outputs dhi and dlo, both edges
 meas tran clkr3 when v(clkc)=$vmid rise=1 td=145n
 meas tran thr2 when v(dhi)=$vmid rise=1 td=95n
 meas tran tlr2 when v(dlo)=$vmid rise=1 td=95n
@@ -284,7 +271,7 @@ meas tran thf3 when v(dhi)=$vmid fall=1 td=145n
 meas tran tlf3 when v(dlo)=$vmid fall=1 td=145n
 let dout_ps = 1e12*max(max(thr2 - clkr, tlr2 - clkr), max(thf3 - clkr3, tlf3 - clkr3))
 print dout_ps
-* q2 rise (50%) to the DAC gate (dpos, 50%) in cycle 2's p2
+* q2 rise to the DAC gate dpos
 meas tran dq2 trig v(q2) val=$vmid rise=1 td=95n targ v(dpos) val=$vmid rise=1 td=95n
 let q2gate_ps = 1e12*dq2
 print q2gate_ps

@@ -1,4 +1,3 @@
-"""Command bench flow: rtl/shira_align.sv through the kit's stock OpenROAD flow (flow/config.mk)."""
 import json
 import math
 import os

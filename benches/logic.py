@@ -1,6 +1,3 @@
-"""Command bench logic: the alignment RTL against the stage model and the ideal back-end in Icarus
-(benches/logic/tb_check.sv, three parameter sets), then the reset test (benches/logic/tb_reset.sv);
-prints failures and reset_unknowns. A failed compile or run, or a missing figure, exits non-zero."""
 import glob
 import os
 import re

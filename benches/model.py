@@ -1,8 +1,3 @@
-"""Command bench model, one corner: the block decks of benches/model/ give the stage model's
-parameters (benches/model/shira_model.py), then the model, the ideal 9-bit back-end and the correction
-RTL convert 4096 coherent samples of a full-scale 9.37988 MHz tone in Icarus (benches/model/tb_tone.sv);
-prints sndr_db, sfdr_db, enob and the parameters, and writes the processor time of every child to
-cpu_seconds.txt. A failed simulation or compile, or a missing figure, exits non-zero."""
 import os
 import sys
 

@@ -1,10 +1,3 @@
-"""Command bench model_fit, typical: the stage model with the parameters of this corner's block decks
-(benches/model/shira_model.py; no noise) against the transistors' 13-point residue, the whole stage
-and its next stage converting the residue bench's sweep (benches/model/residue_fit.sp), at the read
-instant (max_diff_mv) and at three earlier instants of the amplify phase. The same is printed for an
-ideal model (no eps, tau, sr or offsets), which the read instant alone can't tell apart. Writes the
-processor time of every child to cpu_seconds.txt; a failed simulation or compile, or a missing
-figure, exits non-zero."""
 import os
 import sys
 
@@ -77,6 +70,7 @@ def main():
     os.makedirs(fit_dir, exist_ok=True)
     with open(os.path.join(fit_dir, "points.txt"), "w") as f:
         f.write("".join("%.9f\n" % vin for vin, _, _ in transistors))
+    # an ideal model as well, which the read instant alone can't tell from the fitted one
     model_lines, seconds["icarus"] = shm.icarus("tb_fit", params, fit_dir)
     fitted, ideal = model_points(model_lines, "fit"), model_points(model_lines, "ideal")
     worst, worst_ideal = agreement(transistors, fitted), agreement(transistors, ideal)

@@ -1,17 +1,8 @@
-* SHIRA residue bench: the whole stage on transistors, loaded by the next stage's sampling network
-* (shira_load), converts a 13-point DC sweep across full scale at 20 MS/s. Each measured conversion
-* is preceded by one at the opposite end of full scale (the worst step), and two over-range points
-* (+-0.6 V) are each followed by a mid-scale one (overload recovery). Sequence: benches/stim; every
-* source ramps up from zero in the first 5 ns (the operating point is the zero solution) and the
-* first n_warm conversions are warm-up.
-* Prints per conversion `SAMPLE cyc k vin dhi dlo vres vocm` (read 0.1 ns before the load's top plates
-* open at p2e's fall; vocm is the output common mode less vcm), power_mw (vdd alone, over the 26 sweep
-* conversions) and stress_v; the post script benches/post/residue.py gives error_mv, missed_points,
-* overload_error_mv and out_cm_mv.
+* SHIRA residue bench: the whole stage and its next stage on a 13-point DC sweep at 20 MS/s
 .include $ROOT/benches/stage_fixture.sp
 .include $ROOT/benches/stim/residue_stim.sp
-* reltol 2e-4 and chgtol 3e-14 (1e-14 by default): error_mv within 3 uV at slow and 6 uV at fast of the
-* run at reltol 1e-4, 1.45 times faster; reltol 5e-4 moved it 17 uV and chgtol 1e-13 27 uV at fast
+* reltol 2e-4 and chgtol 3e-14 move error_mv by 6 uV at most against reltol 1e-4, and run 1.45x
+* faster. Looser values moved it by 17 to 27 uV at fast.
 .option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
 .param sup0 = 0 t_ramp = 5n
@@ -25,6 +16,7 @@ tran 0.1n $&tstop 0 0.5n
 let vind = v(vsp) - v(vsn)
 let vres = v(voutp) - v(voutn)
 let vocm = (v(voutp) + v(voutn))/2 - v(vcm)
+* read 0.1 ns before the load's top plates open
 let k = 0
 while k < n_conv
   let ts = k*50n + 23.4n
@@ -43,8 +35,7 @@ let tp1 = (n_warm + 26)*50n
 meas tran ivdd avg i(Vdd) from=$&tp0 to=$&tp1
 let power_mw = -ivdd*vdd*1e3
 print power_mw
-* stress_v: the largest |Vgs|, |Vgd| or |Vds| of any device of the four bootstrapped input switches
-* over the whole run, over-range conversions included (device terminals as in cells/shira_bootsw.spice)
+* stress_v, the largest voltage across any two terminals of the input switches' devices
 let stress_v = 0
 foreach sw xswsp xswfp xswsn xswfn
   let g = v(xdut.{$sw}.g)
@@ -75,7 +66,7 @@ foreach sw xswsp xswfp xswsn xswfn
   let sm = max(sm, vecmax(abs(x-bb)))
   let stress_v = max(stress_v, sm)
 end
-* the terminals on the input and capacitor nets: main switch (in, g, out) and XM9 (in, g, bb)
+* main switch and XM9 terminals on the input and capacitor nets
 let sm = vecmax(abs(v(xdut.xswsp.g)-v(vinp)))
 let sm = max(sm, vecmax(abs(v(xdut.xswsp.g)-v(xdut.bsp))))
 let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.bsp))))
@@ -94,7 +85,7 @@ let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.bfn))))
 let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.xswfn.bb))))
 let stress_v = max(stress_v, sm)
 print stress_v
-* processor time of this run, for scripts/bench_times.py
+* processor time for scripts/bench_times.py
 shell python3 $ROOT/benches/post/cpu_time.py
 .endc
 .end

@@ -1,24 +1,19 @@
-* SHIRA startup bench: the whole stage and its next stage from a 100 ns supply ramp with every node
-* at zero (uic). The input alternates between +0.4 and -0.4 V differential, whose ideal residues are
-* large and of opposite sign (+-0.3 V, D = +-1), so a dead or stuck OTA, bias or boost loop can't
-* pass. Prints `SAMPLE start k vin dhi dlo vres` for each conversion; the post script
-* benches/post/startup.py gives cycles, the first conversion from which every later one has the
-* ideal decision and a residue within 1 mV.
-* The run ends once the figure is decided: after `hold` right conversions in a row (two of each input
-* sign), or after 25 conversions. The post script counts a final run of right conversions shorter than
-* hold as never settled, so a run cut short can't pass.
+* SHIRA startup bench: the whole stage and its next stage from zero through a 100 ns supply ramp
 .include $ROOT/benches/stage_fixture.sp
-* reltol 2e-4 and chgtol 3e-14 (1e-14 by default): the same cycles as at reltol 1e-4 at slow (4) and fast
-* (3), each settled residue within 7 uV of that run's, 1.65 times faster
+* reltol 2e-4 and chgtol 3e-14 give the cycles of reltol 1e-4 at slow and fast, with residues
+* within 7 uV, and run 1.65x faster
 .option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
 .param sup0 = 0 t_ramp = 100n
-* conversion 0 at -0.4 V; the input moves at 30 ns of each conversion with 1 ns edges
+* The input alternates between -0.4 and +0.4 V, whose residues are large and of opposite sign, so a
+* stuck OTA, bias or boost loop cannot pass.
 Vsp vsp 0 pulse({vdd/2-0.2} {vdd/2+0.2} 30n 1n 1n 49n 100n)
 Vsn vsn 0 pulse({vdd/2+0.2} {vdd/2-0.2} 30n 1n 1n 49n 100n)
 .save vsp vsn voutp voutn dhi dlo
 .control
 set num_threads=1
+* Stop after hold right conversions in a row, or after 25. A run cut short cannot pass, as the
+* post script counts a final run shorter than hold as never settled.
 let hold = 4
 let nmax = 25
 let right = 0
@@ -36,8 +31,7 @@ while k < nmax
   meas tran dlo_k find v(dlo) at=$&tr
   meas tran vres_k find vres at=$&tr
   echo "SAMPLE start $&k $&vin_k $&dhi_k $&dlo_k $&vres_k"
-  * right: both decisions at full logic levels and ideal (D = +1 above +Vref/4, -1 below -Vref/4),
-  * residue within 1 mV of 2 Vin - D Vref
+  * right means ideal decisions at full levels and a residue within 1 mV of 2 Vin - D Vref
   let d_ideal = 0
   if vin_k > 0.125
     let d_ideal = 1
@@ -78,7 +72,7 @@ while k < nmax
   stop when time = $&tnext
   resume
 end
-* processor time of this run, for scripts/bench_times.py
+* processor time for scripts/bench_times.py
 shell python3 $ROOT/benches/post/cpu_time.py
 .endc
 .end

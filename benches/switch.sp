@@ -1,28 +1,9 @@
-* switch: block bench of shira_bootsw and shira_sc (the MDAC switched-capacitor network).
-* Prints
-*   ron_ohm        bootstrapped switch: worst Ron at vcm and at the swing ends vcm +- 0.25 V
-*   ron_or_ohm     the same over the +-0.3 V per side over-range
-*   stress_v       bootstrapped switch: largest |vgs|, |vgd|, |vds| of any of its devices, every
-*                  internal node watched, over 4 cycles of a +-0.3 V per side over-range input whose
-*                  capacitor side is driven to the opposite extreme (-+0.35 V) in the other phase
-*   fbron_ohm      shira_sc: worst Ron of the boosted feedback switches (output at vcm, vcm +- 0.25 V)
-*                  and of the boosted vcm DAC switches
-*   gate_off_v     bootstrapped switch: its gate 1 ns after each turn-off (must be ~0)
-*   fb_gate_off_v  shira_sc: the boosted feedback and vcm switch gates 3 ns after q2 falls, with the
-*                  outputs held at vcm +- 0.25 V (must be ~0: a boost circuit whose bottom-plate pull-down
-*                  loses to the device tying it to the output stays on into the sampling phase)
-*   off_err_mv     its capacitor side against the level driven onto it in the other phase
-*   also ron_lo/mid/hi_ohm, fb_ron_lo/mid/hi_ohm, vcm_ron_ohm, and boot_vgs_hi_v / boot_vgs_lo_v (the
-*   bootstrapped switch's gate-source voltage with its input at vcm+0.3 / vcm-0.3 V).
-* Not in this bench: tracking linearity of a sampled sine (the residue and tone benches see it).
-* Ron: each switch is held on between an ideal level and the same level + 10 mV; Ron = 10 mV / I.
-* Transient step at most 100 ps (10 ps gave the same figures within 0.2 mV and 0.1 ohm, 5x slower).
-* Phases as in the stage: ck high 0-24 ns of each 50 ns (first cycle at 50 ns, after a precharge
-* phase), the other phase 25-49 ns; ideal pulses through 50 ohm with 100 ps edges.
+* SHIRA switch bench: shira_bootsw and the boosted switches of shira_sc
 .param vcmv={vdd/2}
 .csparam vdd={vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* ck high from 50 ns after a precharge phase, co in the other phase
 Vck  ckr  0 PULSE(0 {vdd} 50n 100p 100p 23.9n 50n)
 Vckb ckbr 0 PULSE({vdd} 0 50n 100p 100p 23.9n 50n)
 Rck  ckr  ck  50
@@ -32,7 +13,8 @@ Vcob cobr 0 PULSE({vdd} 0 25n 100p 100p 23.9n 50n)
 Rco  cor  co  50
 Rcob cobr cob 50
 
-* ---- bootstrapped switch Ron at five levels (held on from 50 ns, read at 70 ns)
+* BOOTSTRAPPED SWITCH RON
+* five levels, each switch held on across dv, read at 70 ns
 .param dv=10m
 Vi1 i1 0 {vcmv-0.3}
 Vo1 o1 0 {vcmv-0.3+dv}
@@ -50,9 +32,8 @@ Vi5 i5 0 {vcmv+0.3}
 Vo5 o5 0 {vcmv+0.3+dv}
 X5 i5 o5 ck ckb vdd vss shira_bootsw
 
-* ---- bootstrapped switch stress: input alternates vcm+0.3 / vcm-0.3 V (changes in the other phase,
-* through 50 ohm); the 0.5 pF sampling cap is driven to the opposite extreme in the other phase by a
-* second shira_bootsw, so each turn-on starts 0.65 V away from the input
+* BOOTSTRAPPED SWITCH STRESS
+* input alternating vcm +- 0.3 V, cap driven to the opposite extreme in the other phase
 Vsi si0 0 PWL(0 {vcmv+0.3} 36n {vcmv+0.3} 36.2n {vcmv-0.3} 86n {vcmv-0.3} 86.2n {vcmv+0.3}
 + 136n {vcmv+0.3} 136.2n {vcmv-0.3} 186n {vcmv-0.3} 186.2n {vcmv+0.3})
 Rsi si0 si 50
@@ -63,15 +44,16 @@ XS  si sc ck ckb vdd vss shira_bootsw
 XR  sr sc co cob vdd vss shira_bootsw
 XCs sc vss cap_cmim w=18.2u l=18.2u
 
-* ---- shira_sc boosted switches, held on in the amplify phase (co = q2 = dmid), read at 95 ns
-* XA: outputs at vcm+0.25 / vcm-0.25; XB: outputs at vcm. Feedback bottom plates 10 mV above the
-* output, Cs bottom plates 10 mV above / below vcm (vcm DAC switches).
+* MDAC BOOSTED SWITCHES
+* held on in the amplify phase with co as q2 and dmid, read at 95 ns
+* levels
 Vcmi vcmi 0 0.4
 Vcm  vcm  0 {vcmv}
 Vrp  vrefp 0 {vcmv+0.25}
 Vrn  vrefn 0 {vcmv-0.25}
 Vz   zero 0 0
 Vone one 0 {vdd}
+* XA outputs at vcm +- 0.25 V
 VoA_p oAp 0 {vcmv+0.25}
 VoA_n oAn 0 {vcmv-0.25}
 VfA_p fAp 0 {vcmv+0.25+dv}
@@ -80,6 +62,7 @@ VsA_p sAp 0 {vcmv+dv}
 VsA_n sAn 0 {vcmv-dv}
 XA sAp sAn fAp fAn xAp xAn oAp oAn vcmi vcm vrefp vrefn cob co cob co co cob
 + zero one co cob zero one vdd vss shira_sc
+* XB outputs at vcm
 VoB_p oBp 0 {vcmv}
 VoB_n oBn 0 {vcmv}
 VfB_p fBp 0 {vcmv+dv}
@@ -95,10 +78,11 @@ RsBn sBn vcm 1meg
 + i(vfa_p) i(vfa_n) i(vfb_p) i(vfb_n) i(vsa_p) i(vsa_n) v(xa.gfp) v(xa.gfn) v(xa.gv)
 .control
 set num_threads=1
+* step at most 100 ps, 10 ps gave the same figures
 tran 10p 250n 0 100p
-* the +10 mV offset of the Ron sources (param dv)
+* offset of the Ron sources, as dv
 let dv = 0.01
-* ---- bootstrapped switch Ron
+* BOOTSTRAPPED SWITCH RON
 meas tran i1 find i(vo1) at=70n
 meas tran i2 find i(vo2) at=70n
 meas tran i3 find i(vo3) at=70n
@@ -116,7 +100,8 @@ echo "ron_mid_ohm = $&r3"
 echo "ron_hi_ohm = $&r4"
 echo "ron_ohm = $&ron_ohm"
 echo "ron_or_ohm = $&ron_or_ohm"
-* ---- bootstrapped switch stress, each device (drain, gate, source) of XS, whole run
+* BOOTSTRAPPED SWITCH STRESS
+* each device of XS over the whole run
 let vin = v(si)
 let vo = v(sc)
 let g = v(xs.g)
@@ -141,27 +126,27 @@ print s_ms s_m9 s_m7 s_m3 s_m4 s_m5 s_m6a s_m6b s_m13 s_m10
 let stress_v = max(max(max(s_ms,s_m9),max(s_m7,s_m3)),max(max(s_m4,s_m5),max(s_m6a,s_m6b)))
 let stress_v = max(stress_v, max(s_m13,s_m10))
 echo "stress_v = $&stress_v"
-* off state: the switch gate 1 ns after each ck fall (4 turn-offs, two at each input extreme), and
-* the capacitor side at the end of each other phase against the level driven onto it (a switch left
-* on would drag it toward the input)
+* off state, the gate 1 ns after each ck fall
 meas tran goff1 find v(xs.g) at=75n
 meas tran goff2 find v(xs.g) at=125n
 meas tran goff3 find v(xs.g) at=175n
 meas tran goff4 find v(xs.g) at=225n
 let gate_off_v = max(max(abs(goff1),abs(goff2)),max(abs(goff3),abs(goff4)))
 echo "gate_off_v = $&gate_off_v"
+* cap side against the level driven onto it, dragged toward the input by a leaky switch
 let offd = abs(v(sc)-v(sr))
 meas tran od1 find offd at=98.9n
 meas tran od2 find offd at=148.9n
 meas tran od3 find offd at=198.9n
 let off_err_mv = 1000*max(max(od1,od2),od3)
 echo "off_err_mv = $&off_err_mv"
+* boosted gate-source voltage at both input extremes
 let vgsw = g - vin
 meas tran vgs_hi find vgsw at=70n
 meas tran vgs_lo find vgsw at=120n
 echo "boot_vgs_hi_v = $&vgs_hi"
 echo "boot_vgs_lo_v = $&vgs_lo"
-* ---- shira_sc boosted switches
+* MDAC BOOSTED SWITCHES
 meas tran ifa_p find i(vfa_p) at=95n
 meas tran ifa_n find i(vfa_n) at=95n
 meas tran ifb_p find i(vfb_p) at=95n
@@ -178,7 +163,8 @@ echo "fb_ron_lo_ohm = $&rf_lo"
 echo "vcm_ron_ohm = $&rv_p"
 let fbron_ohm = max(max(max(rf_hi,rf_lo),rf_mid),max(rv_p,rv_n))
 echo "fbron_ohm = $&fbron_ohm"
-* ---- shira_sc boosted switches off: co falls at ~99 ns and ~149 ns
+* gates 3 ns after co falls
+* A boost circuit whose bottom-plate pull-down loses stays on into the sampling phase.
 meas tran gfp1 find v(xa.gfp) at=102n
 meas tran gfn1 find v(xa.gfn) at=102n
 meas tran gv1 find v(xa.gv) at=102n

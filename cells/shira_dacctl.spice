@@ -1,34 +1,28 @@
-* shira_dacctl: DAC switch control of the SHIRA stage, static CMOS on transistors.
-* Ports: chi clo q2 q2b dpos dposb dmid dmidb dneg dnegb dhi dlo vdd vss
-*   dpos = q2 & chi, dmid = q2 & clo & !chi, dneg = q2 & !clo; dposb, dmidb, dnegb their complements;
-*   dhi, dlo = buffered chi, clo (stage outputs, ~20 fF load).
-* Break before make: each output is a NOR3 of its own request (NAND, active low) and the other two
-*   outputs, so it turns on only after both others are fully low, even when chi / clo change late
-*   (metastable decision) while q2 is high; an invalid code (chi & !clo) can't turn two on either.
-*   Each channel runs NOR3 -> xb (= complement, PMOS-side gate) -> x (NMOS-side gate), and x, the last
-*   node to fall, is what the other channels wait for: both gates of a switch are off before another
-*   switch's gates start to turn on.
-*   q2b is not used inside (q2 alone qualifies); it is a port for the stage's fixed port list.
+* shira_dacctl: DAC switch control with break before make
 .subckt shira_dacctl chi clo q2 q2b dpos dposb dmid dmidb dneg dnegb dhi dlo vdd vss
+* q2b is unused inside, as q2 alone qualifies the requests
 
-* ---- input inverters (also the first stage of the dhi / dlo buffers): 0.8u/1.6u, ~4 fF on the SR latch ----
+* INPUT INVERTERS
+* also the first stage of the dhi and dlo buffers, 0.8u/1.6u for ~4 fF on the SR latch
 XMcip chib chi vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XMcin chib chi vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMclp clob clo vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XMcln clob clo vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-* ---- dhi, dlo output inverters: 1.5u/3u drive ~20 fF in < 100 ps at slow ----
+* dhi and dlo output inverters
+* 1.5u/3u drive ~20 fF in < 100 ps at slow
 XMhp dhi chib vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 XMhn dhi chib vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMlp dlo clob vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 XMln dlo clob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* ---- requests (active low): NAND gates, NMOS 1.5u in series, PMOS 1u (the NOR3 input is ~6 fF) ----
+* REQUESTS
+* active-low NAND gates, NMOS 1.5u in series, PMOS 1u
 * rpos = !(q2 & chi)
 XMap1 rpos q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMap2 rpos chi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMan1 rpos q2 sap vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMan2 sap chi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-* rmid = !(q2 & clo & chib): NAND3, NMOS 2u for the three in series
+* rmid = !(q2 & clo & chib), NMOS 2u for three in series
 XMbp1 rmid q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMbp2 rmid clo vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMbp3 rmid chib vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -41,7 +35,10 @@ XMcp2 rneg clob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMcn1 rneg q2 scn vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMcn2 scn clob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* ---- NOR3 with the other two outputs: three series PMOS 4u (rise ~ a 1.3u PMOS alone), NMOS 1.5u ----
+* BREAK BEFORE MAKE
+* Each output is a NOR3 of its request and the other two outputs, so it turns on only after both
+* others are fully low. This holds for a late chi or clo edge while q2 is high.
+* three series PMOS 4u, as fast as a 1.3u PMOS alone
 * npos = !(rpos | dmid | dneg)
 XMdp1 snp1 dmid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMdp2 snp2 dneg snp1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -64,9 +61,10 @@ XMfn1 nneg rneg vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMfn2 nneg dpos vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMfn3 nneg dmid vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* ---- output drivers: complement first (PMOS-side gates), then the true output ----
-* xb inverters 2.5u/5u: ~40-80 fF of switch gates plus the next inverter (~12 fF); x inverters 3u/6u:
-* ~40-80 fF of switch gates plus the NOR3 feedback gates (~16 fF); ~150 ps edges at slow.
+* OUTPUT DRIVERS
+* The complement for the PMOS-side gates comes first. The true output falls last, and the other
+* channels wait for it.
+* xb 2.5u/5u and x 3u/6u for ~150 ps edges on 40-80 fF at slow
 XMgp1 dposb npos vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 XMgn1 dposb npos vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 XMgp2 dpos dposb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2

@@ -1,14 +1,3 @@
-"""Merges the parallel fingers of each transistor in a netlist that Magic extracted.
-
-    python3 layout/merge_fingers.py build/extracted/CELL.spice [...]
-
-Magic writes one PSP instance for every finger, so the drawn OTA core has 390 transistors where its
-schematic has 57, and the whole-stage transients run 1.5 times slower for it. Fingers that share gate,
-bulk, the same pair of source and drain nets, model, width and length are one transistor: they become
-one instance with m = their count, and the mean of their junction areas and perimeters, so the total
-junction is kept. Capacitors and every other line are copied as they are. Each CELL.spice gives
-CELL.merged.spice beside it.
-"""
 import os
 import re
 import sys
@@ -40,8 +29,11 @@ def params(text):
     return out
 
 
+# Magic writes one instance a finger (390 transistors in the drawn OTA core against the schematic's 57),
+# which makes the whole-stage transients 1.5 times slower.
 def merge(lines):
-    """The lines of the merged netlist."""
+    """Fingers that share model, gate, bulk, both ends, w, l and ng become one instance with m = their
+    count and the mean junction areas and perimeters, so the total junction is kept."""
     groups, order, out = {}, [], []
     for line in lines:
         match = MOS.match(line.strip())

@@ -1,4 +1,4 @@
-// Ideal 9-bit back-end: clamped quantisation of the residue, delivered after LATENCY conversion clocks.
+// Ideal 9-bit back-end that quantises the residue and delivers it LATENCY clocks later.
 `timescale 1ns / 1ps
 
 module shira_backend #(

@@ -1,4 +1,4 @@
-// Real-number model of the 1.5-bit stage: decision, amplify-phase residue and sampled noise.
+// Real-number model of the 1.5-bit stage with its settling, offsets and sampled noise.
 `timescale 1ns / 1ps
 
 module shira_stage #(

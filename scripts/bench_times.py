@@ -1,17 +1,9 @@
-"""Prints the time of each bench run that signoff left under a build folder, grouped by bench: wall
-seconds from the times its files were written (the deck or command log when the run started, the log
-when it ended), and processor seconds (user + system) from the cpu_seconds.txt that the run wrote
-itself (the decks call benches/post/cpu_time.py; the mismatch command sums its ngspice runs). Runs
-without that file (benches that don't write it) show under "runs w/o cpu".
-
-    python3 scripts/bench_times.py build/signoff
-"""
 import os
 import sys
 
 
 def read_cpu(path):
-    """Processor seconds from a cpu_seconds.txt; None where the file is absent; a garbled file raises."""
+    """None where the file is absent; a garbled file raises."""
     try:
         with open(path) as f:
             text = f.read().strip()
@@ -35,6 +27,7 @@ def runs(top):
             start, end = "header.spice", "command.log"
         else:
             continue
+        # wall time from the deck (or command header) to the log's last write
         wall = os.path.getmtime(os.path.join(dirpath, end)) - os.path.getmtime(os.path.join(dirpath, start))
         parts = os.path.relpath(dirpath, top).split(os.sep)
         if "spec" in parts:
@@ -45,7 +38,6 @@ def runs(top):
 
 
 def table(found):
-    """The printed lines for [(configuration, bench, where, wall, cpu)]."""
     rows = {}
     for config, bench, where, wall, cpu in found:
         rows.setdefault((config, bench), []).append((wall, cpu))

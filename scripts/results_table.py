@@ -1,17 +1,3 @@
-"""Prints the README's table of results, a row per specification row and a column per corner, from the
-values.csv that `signoff run` leaves (build/signoff/shira/spec/values.csv by default).
-
-    python3 scripts/results_table.py [VALUES_CSV] [PENDING] [--also LIMITS VALUES_CSV]...
-
---also adds the rows of another configuration's limits file from its own values.csv (the drawn OTA
-core's signoff/ota.limits.toml). The netlist column gives signoff's word for what each row simulated,
-the source column whether the figure comes from transistors, the model or the RTL (by its bench).
-
-Each cell is the worst value of its row at that corner (the largest for a row with a max, the least for
-a row with a min); mismatch rows say how many samples they hold. A row with no value prints "not built"
-when the pending list says so, else "not measured"; nothing is filled in by hand. A value that is not a
-number, or a place that is no corner, fails.
-"""
 import csv
 import os
 import re
@@ -46,8 +32,8 @@ class TableError(Exception):
 
 
 def read_values(path, netlists=None):
-    """{row: {corner: [values]}} from signoff's values.csv; a sample's place (slow sample 3) counts
-    for its corner. The netlist words of each row go into netlists, when given."""
+    """{row: {corner: [values]}}; a sample's place (slow sample 3) counts for its corner. The netlist
+    words of each row go into netlists, when given."""
     got = {}
     with open(path) as f:
         reader = csv.DictReader(f)
@@ -70,7 +56,6 @@ def read_values(path, netlists=None):
 
 
 def table(got, rows, pend, netlists=None):
-    """The markdown lines of the table."""
     netlists = netlists or {}
     out = ["| row | limit | " + " | ".join(CORNERS) + " | unit | source | netlist |",
            "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
@@ -84,6 +69,7 @@ def table(got, rows, pend, netlists=None):
                 continue
             v = max(vals) if worst_is_max else min(vals)
             cells.append(("%.4g" % v) + (" (%d samples)" % len(vals) if len(vals) > 1 else ""))
+        # rows of one figure share the pending list's "not built"
         if not any(cells):
             same = [n for n, f, _, _, _ in rows if f == figure]
             built = any(re.search(r"^shira:spec:%s\s+not built" % re.escape(n), pend, re.M)
@@ -98,6 +84,7 @@ def table(got, rows, pend, netlists=None):
 
 def main():
     args = sys.argv[1:]
+    # --also LIMITS VALUES_CSV: the rows of another configuration
     also = []
     while "--also" in args:
         i = args.index("--also")

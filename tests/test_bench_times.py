@@ -1,5 +1,3 @@
-"""Tests of the run-time records: benches/post/cpu_time.py (a deck's own processor time) and
-scripts/bench_times.py (the table CI prints)."""
 import os
 import subprocess
 import sys

@@ -1,5 +1,3 @@
-"""Tests of the flow command bench's own code (benches/flow.py): its reading of the flow's reports and
-metrics, the worst over the two corners, and its refusal of a missing or garbled input."""
 import importlib.util
 import json
 import os

@@ -1,6 +1,3 @@
-"""Known-answer test of the amplify-phase loop measurement (benches/loop_measure.ngs, finding R5): a
-circuit of closed-form loop gains, measured by the same script, and copies of the script with a
-swapped probe sign or a factor of 2 in beta, which must miss the known answer."""
 import cmath
 import math
 import os

@@ -1,5 +1,3 @@
-"""Short tests of the project's own measurements (benches/post): known answers tight enough to catch
-a factor of 2 or a swapped sign, worst-of picks in both orders, and missing or garbled input."""
 import math
 import os
 import subprocess

@@ -1,5 +1,3 @@
-"""Short tests of layout/merge_fingers.py: fingers of one transistor merge whichever way round their
-source and drain lie, others don't, the junction total is kept, and garbled or missing input fails."""
 import os
 import subprocess
 import sys

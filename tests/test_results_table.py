@@ -1,5 +1,3 @@
-"""Short tests of scripts/results_table.py: the worst value of a row in both orders (largest for a max
-row, least for a min row), sample counts, and missing or garbled input, which must fail."""
 import os
 import subprocess
 import sys

@@ -1,20 +1,20 @@
-// Self-checking bench: stage model, ideal back-end and alignment against a 10-bit quantisation of vin.
+// Self-checking testbench of the alignment RTL against an ideal 10-bit quantisation of vin.
 `timescale 1ns / 1ps
 
 module tb_check #(
-    parameter int     LATENCY      = 4,
-    parameter int     RESET_CLOCKS = 3,
-    parameter int     RAMP_POINTS  = 4097,  // quarter-code steps across full scale
+    parameter int     LATENCY       = 4,
+    parameter int     RESET_CLOCKS  = 3,
+    parameter int     RAMP_POINTS   = 4097,  // quarter-code steps across full scale
     parameter int     RANDOM_POINTS = 2000,
-    parameter integer RANDOM_SEED  = 7,
-    parameter real    eps          = 0.0,
-    parameter real    tau_ns       = 1.0e-3,
-    parameter real    sr_v_per_ns  = 1.0e3,
-    parameter real    off_hi       = 0.0,
-    parameter real    off_lo       = 0.0,
-    parameter real    v_os         = 0.0,
-    parameter real    noise_v      = 0.0,
-    parameter integer seed         = 1
+    parameter integer RANDOM_SEED   = 7,
+    parameter real    eps           = 0.0,
+    parameter real    tau_ns        = 1.0e-3,
+    parameter real    sr_v_per_ns   = 1.0e3,
+    parameter real    off_hi        = 0.0,
+    parameter real    off_lo        = 0.0,
+    parameter real    v_os          = 0.0,
+    parameter real    noise_v       = 0.0,
+    parameter integer seed          = 1
 );
 
     localparam real VREF      = 0.5;

@@ -1,4 +1,4 @@
-// Reset test: unknown bits of out, valid and the back-end's registers at every clock from reset on.
+// Reset testbench that counts unknown bits of the outputs and the back-end's registers at every clock.
 `timescale 1ns / 1ps
 
 module tb_reset #(

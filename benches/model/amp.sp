@@ -1,11 +1,4 @@
-* SHIRA model parameters eps, tau and sr, and the amplify-phase noise: the MDAC network in p2
-* The loop deck's circuit (OTA, CMFB, bias, shira_sc held in p2, the next stage's network as load) and
-* its double-injection probes. The loop gain T at 1 kHz gives eps = 1 / (1 + T), and .noise the
-* amplify-phase noise at the residue (OTA and switches; ngspice has no periodic noise analysis, so it is
-* an estimate). Then the DAC gates are driven: at 1 ns D goes from 0 to +1, so both Cs bottom plates
-* leave vcm for the references and the residue steps from 0 to -Vref Cs/Cf, the largest step of a
-* conversion. Prints LOOP, NOISE and STEPINFO lines, and writes the noise density to amp_noise.txt
-* (Hz, V/sqrt(Hz)) and the differential residue to step.txt (s, V) for benches/model.py.
+* SHIRA model deck: eps, tau, sr and the amplify-phase noise of the MDAC network in p2
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 * step_trap, written by benches/model/shira_model.py in the run folder
@@ -27,7 +20,8 @@ Rrn vrn0 vrefn_b 50
 Crn vrefn_b 0 20p
 
 * PHASES HELD IN P2, DAC GATES STEPPED
-* dmid falls at 1 ns, dpos rises 0.2 ns later (break before make), 100 ps edges through 50 ohm
+* D from 0 to +1 at 1 ns, the largest residue step
+* dpos rises 0.2 ns after dmid falls, 100 ps edges through 50 ohm
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vdp dps 0 pwl(0 0 1.2n 0 1.3n {vdd})
@@ -54,7 +48,7 @@ Ipp 0 op dc 0 ac 0
 Ipn 0 on dc 0 ac 0
 
 * LOAD PER SIDE
-* the next stage's Cs and Cf through its on switches, comparators and wiring (as in the loop deck)
+* the next stage's caps through its switches, as in the loop deck
 .param wl=18.26u
 XLRP1 outp lp1 vss rppd w=4u l=2u
 XLCP1 lt lp1 cap_cmim w={wl} l={wl}
@@ -70,9 +64,8 @@ XLPP outp vss cparasitic c=200f
 XLPN outn vss cparasitic c=200f
 
 * BENCH-ONLY DC PATHS
-* OTA inputs and the CMFB node as in the loop deck; the boosted switches' boot caps at 0.8 vdd. They
-* are 1e12 H for the AC runs and 1e6 H for the transient: with 1e12 H the transient's first time point
-* fails (timestep too small), and 1e6 H changes its current by under 1e-14 A in 25 ns.
+* OTA inputs and CMFB node as in the loop deck, boot caps at 0.8 vdd
+* 1e12 H for the AC runs and 1e6 H for the transient, whose first time point fails at 1e12 H
 .param l_dc = 1e12
 Exp xfp vcmi outp vcm 1
 Exn xfn vcmi outn vcm 1
@@ -104,7 +97,8 @@ op
 let out_err_mv = 1000*max(abs(v(outp) - vdd/2), abs(v(outn) - vdd/2))
 set c_out_err = "$&out_err_mv"
 
-* loop gain T from 1 kHz up, antiphase probes: voltage run, then current run; T at 1 kHz for eps
+* loop gain, voltage run then current run
+* T at 1 kHz gives eps = 1 / (1 + T)
 alter vpp acmag=1
 alter vpn acmag=-1
 ac dec 5 1k 10g
@@ -126,7 +120,8 @@ let beta = {$pv}.bv[0]
 meas ac loop_fc when tm=1 fall=1
 echo "LOOP t $&t_lf beta $&beta loop_fc_hz $&loop_fc out_err_mv $c_out_err"
 
-* amplify-phase noise at the residue, 1 kHz to 20 GHz (at least 20 times the loop's crossover)
+* amplify-phase noise at the residue, to 20 GHz or 20x the loop's crossover
+* an estimate, as ngspice has no periodic noise analysis
 noise v(outp,outn) vpp dec 5 1k 20g
 let a20 = onoise_total
 echo "NOISE amp_v $&a20 f_top_hz 2e10"
@@ -137,9 +132,8 @@ wrdata amp_noise.txt onoise_spectrum
 alterparam l_dc = 1e6
 reset
 save outp outn
-* the step's integration method (step_trap from step_method.sp): gear, or trap where gear's first time
-* point fails ("timestep too small": gear at fast, trap at slow; at typical both run, and trap gave tau
-* 1.3979 against 1.3982 ns and sr 0.18758 against 0.18757 V/ns)
+* trap where gear's first time point fails (timestep too small), gear elsewhere
+* At typical, where both run, they agree on tau and sr within 0.03%.
 if step_trap > 0
   option method=trap
 else

@@ -1,18 +1,9 @@
-* SHIRA model parameters off_hi and off_lo: comparator thresholds by bisection
-* Both shira_comp with their own SC networks, the phase buffer and the DAC control as in the comp
-* block bench, each comparator on its own input pair (50 ohm sources). Each run starts from the
-* operating point in p2, where the threshold networks are already reset, so p2 ends at 4 ns: p1 is
-* 5-29 ns and p1e 5-28.5 ns as in a conversion (a p1 of 14 ns moved the thresholds by 1 to 2 mV), the
-* decision read at 30.5 ns. Seven one-cycle runs
-* bisect both thresholds at once from +-125 mV +-64 mV (1 mV resolution, far finer than the 41.7 mV
-* that moves a sweep decision); no run remembers the last decision. Prints per run
-* `STEP k vin_hi d_hi vin_lo d_lo` (inputs in volts, decisions 0 or 1); benches/model.py takes each
-* threshold from those lines.
+* SHIRA model deck: comparator thresholds off_hi and off_lo by bisection
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param va = 0.125 vb = -0.125
 .csparam vdd = {vdd}
-* rshunt as in the comp block bench: the top plates float and the latches balance at slow
+* rshunt as in the comp block bench, for the floating top plates at slow
 .options method=gear reltol=1e-4 noinit rshunt=1e12
 
 * SUPPLIES AND REFERENCES
@@ -29,6 +20,8 @@ Crp vrefp 0 20p
 Crn vrefn 0 20p
 
 * PHASES
+* Each run starts from the operating point in p2 with the threshold networks reset, so p2 ends at
+* 4 ns. p1 keeps its full 24 ns, as a 14 ns p1 moved the thresholds by 1 to 2 mV.
 Vp1 p1s 0 pulse(0 {vdd} 5n 100p 100p 23.9n 50n)
 Vp1e p1es 0 pulse(0 {vdd} 5n 100p 100p 23.4n 50n)
 Vp2 p2s 0 pwl(0 {vdd} 3.9n {vdd} 4n 0)
@@ -37,6 +30,7 @@ Rp1e p1es p1e 50
 Rp2 p2s p2 50
 
 * INPUTS
+* one differential pair for each comparator
 Vipa ipas cm0 dc {va/2}
 Vina inas cm0 dc {-va/2}
 Vipb ipbs cm0 dc {vb/2}
@@ -53,7 +47,7 @@ Xcm vinpb vinnb vrefn vrefp vcm clkc q1 q1b q2 q2b dm vdd vss shira_comp
 Xdac dp dm q2 q2b dpos dposb dmid dmidb dneg dnegb dhi dlo vdd vss shira_dacctl
 
 * LOADS
-* the rest of the stage on the phase lines, the DAC switch gates and the logic on dhi, dlo
+* the rest of the stage on the phase lines, the DAC switch gates and the logic on dhi and dlo
 XLq1 q1 0 cparasitic c=90f
 XLq1b q1b 0 cparasitic c=90f
 XLq2 q2 0 cparasitic c=90f
@@ -78,6 +72,7 @@ let lo_a = 0.061
 let hi_a = 0.189
 let lo_b = -0.189
 let hi_b = -0.061
+* seven runs from +-125 mV +-64 mV to 1 mV, far finer than a sweep step
 let k = 0
 while k < 7
   let ma = (lo_a + hi_a)/2

@@ -1,12 +1,4 @@
-* SHIRA model parameter noise_v, sampling part: .noise of the sampling network while it tracks
-* The four bootstrapped switches, shira_sc, the OTA (its input pair loads the top plates), its CMFB and
-* bias held in p1 (q1, q1e high), the input at vcm through the bench's 50 ohm. The output is the charge
-* the top plates hold at p1e's fall, referred to the residue: with Cs = Cf the residue moves by
-* (Vcs + Vcf) on each side, Vcs and Vcf the voltages across the capacitors, so
-* nres = (Vcsp + Vcfp) - (Vcsn + Vcfn). ngspice has no periodic noise analysis, so this is an estimate:
-* the tracking-state noise integrated from 1 kHz to 200 GHz (the switch poles are near 2 GHz).
-* Prints `NOISE sample_v V` (rms at the residue, ngspice's integral) and writes the density to
-* sample_noise.txt (Hz, V/sqrt(Hz)) for benches/model.py.
+* SHIRA model deck: the sampling part of noise_v, the network's noise while it tracks
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vcmv = {vdd/2}
@@ -30,11 +22,12 @@ Rsp vin0 vinp 50
 Rsn vin0 vinn 50
 
 * PHASE LINES HELD IN P1
-* q1 = q1e = vdd, q2 = 0; DAC gates off (dpos, dmid, dneg low)
+* q1 and q1e high, q2 and the DAC gates low
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
 * THE BLOCKS
+* the OTA's input pair loads the top plates
 Xswsp vinp bsp hi lo vdd vss shira_bootsw
 Xswfp vinp bfp hi lo vdd vss shira_bootsw
 Xswsn vinn bsn hi lo vdd vss shira_bootsw
@@ -46,8 +39,7 @@ XOTA xp xn outp outn cmfb vbcm vbp vbpb vbn ibias vbrp vbrn vdd vss shira_ota
 XCMFB outp outn cmfb vcm vbcm hi lo lo hi vdd vss shira_cmfb
 
 * BENCH-ONLY DC PATHS
-* each switch's boot cap held at 0.88 vdd (its charge-shared level) and the CMFB node at its
-* cycle-steady state, through 1e12 H as in the loop deck
+* boot caps at their charge-shared 0.88 vdd and the CMFB node at its steady state, through 1e12 H
 .param kb = 0.88
 Etsp tsp0 0 xswsp.bb 0 1
 Vtsp tspx tsp0 {kb*vdd}
@@ -66,6 +58,7 @@ Ec2 cm2 cm1 outn vcm 0.5
 Lcf cm2 cmfb 1e12
 
 * RESIDUE-REFERRED HELD CHARGE
+* With Cs = Cf each side moves the residue by the sum of its two cap voltages.
 Bres nres 0 v = v(bsp) + v(bfp) - 2*v(xp) - v(bsn) - v(bfn) + 2*v(xn)
 
 .options method=gear reltol=1e-4
@@ -74,6 +67,8 @@ set num_threads=1
 op
 let vgs_sw = v(xswsp.g) - v(vinp)
 echo "NOISEOP vgs_sw $&vgs_sw xp $&v(xp) outp $&v(outp)"
+* tracking-state noise to 200 GHz, far above the 2 GHz switch poles
+* an estimate, as ngspice has no periodic noise analysis
 noise v(nres) vin dec 10 1k 200g
 let s200 = onoise_total
 echo "NOISE sample_v $&s200 f_top_hz 2e11"

@@ -1,9 +1,4 @@
 * SHIRA model agreement: the residue bench's whole stage and sweep, read at four instants
-* The fixture and input sequence of benches/residue.sp (the 13 points, each after a conversion at the
-* opposite end of full scale), ending before the over-range points. Each conversion's residue is read
-* at 28, 31 and 35 ns, where slewing and settling show, and at 48.4 ns as the residue bench reads.
-* Prints `SAMPLE cyc k vin dhi dlo v28 v31 v35 v48.4`; benches/model_fit.py compares the points with
-* the model.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/stage_fixture.sp
@@ -11,6 +6,7 @@
 * tolerances of the residue bench
 .option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
+* the sweep without its over-range points
 .csparam n_fit = 29
 .param sup0 = 0 t_ramp = 5n
 .save vsp vsn voutp voutn dhi dlo
@@ -20,6 +16,7 @@ let tstop = n_fit*50n
 tran 0.1n $&tstop 0 0.5n
 let vind = v(vsp) - v(vsn)
 let vres = v(voutp) - v(voutn)
+* read at 28, 31 and 35 ns, where slewing and settling show, and at 48.4 ns as the residue bench
 let k = 0
 while k < n_fit
   let ts = k*50n + 23.4n

@@ -1,6 +1,3 @@
-"""Parameters of the SHIRA stage model from its block decks (benches/model/*.sp), the decks' runs, the
-Icarus runs of the model and the spectrum of its output codes. Used by benches/model.py and
-benches/model_fit.py. A missing, garbled or undecidable input raises MeasError: no figure is made up."""
 import math
 import os
 import re
@@ -32,9 +29,9 @@ MeasError = sm.MeasError
 VREF = sm.VREF
 THRESHOLD = sm.THRESHOLD
 T_AMP_NS = 25.0          # the model's residue leaves 0 here (p2 rises)
-SETTLED_V = 1e-4         # v_os: the last two conversions at Vin = 0 must agree within this
-# or 1% of the offset: an offset of 10 mV or more (five back-end codes) ruins the model's figures at any
-# precision, so it needs only to be known to 1%
+SETTLED_V = 1e-4         # v_os settling: the last two conversions at Vin = 0
+# A large offset (10 mV is five back-end codes) ruins the model's figures at any precision, so it is
+# settled once it holds to 1%.
 SETTLED_REL = 0.01
 MODEL_SOURCES = ["model/shira_stage.sv", "model/shira_backend.sv", "rtl/shira_align.sv"]
 
@@ -328,6 +325,7 @@ def amp_run(run_dir):
             os.replace(os.path.join(folder, "amp.log"), os.path.join(folder, "amp.%s.log" % method))
             continue
         return lines, folder, seconds, method
+
 
 def block_parameters(run_dir, vdd, with_noise=True):
     """Run the block decks at this corner: (parameters, details, {deck: processor seconds})."""

@@ -1,4 +1,4 @@
-// Agreement testbench: the stage model's residue at the read instant and three earlier ones.
+// Testbench that prints the stage model's residue at the read instant and three earlier ones.
 `timescale 1ns / 1ps
 
 module tb_fit;

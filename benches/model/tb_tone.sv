@@ -1,4 +1,4 @@
-// Tone testbench: the stage model, the ideal 9-bit back-end and the correction RTL on a coherent tone.
+// Coherent-tone testbench of the stage model, the ideal back-end and the correction RTL.
 `timescale 1ns / 1ps
 
 module tb_tone;

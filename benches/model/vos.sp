@@ -1,14 +1,11 @@
 * SHIRA model parameter v_os: the whole stage and its next stage at Vin = 0
-* The fixture of the residue bench (every source ramps up from zero in 5 ns) with the input held at
-* zero. Prints `SAMPLE vos k vin dhi dlo vres` for each conversion, read at 48.4 ns as the residue bench
-* reads; benches/model.py takes v_os from the last one and checks that it has settled.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/stage_fixture.sp
 * tolerances of the residue bench
 .option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
-* five conversions: at slow the fourth still moved 1.8 mV from the third
+* five conversions, as at slow the fourth still moved 1.8 mV from the third
 .csparam n_conv = 5
 .param sup0 = 0 t_ramp = 5n
 Vsp vsp 0 pwl(0 0 {t_ramp} {vcm_in})
@@ -20,6 +17,7 @@ let tstop = n_conv*50n
 tran 0.1n $&tstop 0 0.5n
 let vind = v(vsp) - v(vsn)
 let vres = v(voutp) - v(voutn)
+* read at 48.4 ns as the residue bench
 let k = 0
 while k < n_conv
   let ts = k*50n + 23.4n

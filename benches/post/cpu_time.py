@@ -1,7 +1,3 @@
-"""Writes the processor time (user + system, seconds) of the ngspice run that calls it to
-cpu_seconds.txt in the run's folder, for scripts/bench_times.py. A deck calls it as the last line of
-its control section: `shell python3 $ROOT/benches/post/cpu_time.py` (ngspice's shell output does not
-reach the log, hence the file)."""
 import os
 import sys
 
@@ -35,6 +31,7 @@ def main():
     except (OSError, ValueError) as e:
         print("cpu_time: %s" % e, file=sys.stderr)
         sys.exit(1)
+    # ngspice's shell output does not reach the log, so the figure goes to a file
     with open("cpu_seconds.txt", "w") as f:
         f.write("%.2f\n" % seconds)
 

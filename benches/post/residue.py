@@ -1,6 +1,3 @@
-"""Post script of bench residue: error_mv, missed_points, overload_error_mv and out_cm_mv from the
-deck's sample lines in $SIGNOFF_DIR/run.log (see shira_meas.py for the line format), each conversion
-labelled from benches/stim/sequences.py."""
 import os
 import sys
 
@@ -12,9 +9,8 @@ import sequences as sq  # noqa: E402
 
 
 def label(samples, seq):
-    """The deck prints `SAMPLE cyc k vin dhi dlo vres vocm` for every conversion k; give each its
-    kind from the sequence, and fail where a conversion is missing, lacks a value or its input is not
-    the sequence's."""
+    """Each conversion k (`SAMPLE cyc k vin dhi dlo vres vocm`) with its kind from the sequence; a
+    missing conversion or value, or an input that is not the sequence's, raises."""
     by_cycle = {c: v for kind, c, v in samples if kind == "cyc"}
     out = []
     for k, (kind, vin) in enumerate(seq):

@@ -1,16 +1,3 @@
-"""Measurements of the SHIRA benches, taken from the sample lines the ngspice decks print.
-
-Each deck echoes one line per read-out, e.g.
-
-    SAMPLE <kind> <cycle> <vin_v> <dhi_v> <dlo_v> <vres_v> [<vocm_v>]
-
-where kind names the read-out's role (warm, pre, point, over, after, tone, start, ...), vin_v is the
-differential input the bench applied for that conversion, dhi_v and dlo_v are the decision outputs in
-volts and vres_v the differential residue read just before the next stage samples it; the residue
-bench adds vocm_v, the output common mode less vcm at the same instant. The functions
-below turn those lines into the figures the benches print as `name = number`. A missing, garbled or
-undecidable input raises MeasError: a figure is never made up.
-"""
 import math
 import os
 import re
@@ -26,13 +13,13 @@ class MeasError(Exception):
 
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# SAMPLE kind cycle vin dhi dlo vres [vocm], in volts; vres is read just before the next stage samples
+# it, and vocm (residue bench only) is the output common mode less vcm
 _SAMPLE = re.compile(r"^SAMPLE\s+(\w+)\s+(\d+)((?:\s+" + _NUM + r")+)\s*$")
 
 
 def parse_samples(lines):
-    """Sample records from a deck's log: a list of (kind, cycle, [values]).
-
-    Lines that start with SAMPLE but don't parse raise MeasError (never skipped)."""
+    """[(kind, cycle, [values])] of a deck's log; a SAMPLE line that doesn't parse raises."""
     out = []
     for line in lines:
         s = line.strip().strip('"')
@@ -76,11 +63,8 @@ def decision(dhi_v, dlo_v, vdd):
 
 
 def point_result(vin, dhi_v, dlo_v, vres, vdd):
-    """One conversion: (D, error_v, missed).
-
-    error_v = |Vres - (2 Vin - D Vref)| with the stage's own D (the ideal D where the stage's is
-    undecided); missed when D differs from the ideal decision, is undecided, or the residue lies more
-    than 10 mV from 2 Vin - D Vref."""
+    """(D, error_v, missed) of one conversion. error_v uses the stage's own D, or the ideal one where
+    the stage's is undecided; a wrong or undecided D, or an error beyond MISS_V, is missed."""
     d = decision(dhi_v, dlo_v, vdd)
     di = ideal_decision(vin)
     used = di if d is None else d
@@ -156,10 +140,9 @@ def sfdr_db(x, fund_bin):
 
 
 def startup_cycles(samples, vdd, limit_v=1e-3, kind="start", hold=1):
-    """Cycles until every later conversion is right: the first cycle from which each conversion has
-    the ideal decision and a residue within limit_v of 2 Vin - D Vref. A run whose last conversion
-    is still wrong, or whose final run of right conversions is shorter than hold (a bench that stops
-    once the figure is decided), gives the number of cycles run plus one (never settled)."""
+    """The first cycle from which every conversion has the ideal D and a residue within limit_v. A
+    last conversion still wrong, or a final run of right ones shorter than hold (the deck stops once
+    the figure is decided), gives the cycles run plus one (never settled)."""
     pts = sorted((s for s in samples if s[0] == kind), key=lambda s: s[1])
     if len(pts) < 4:
         raise MeasError("too few start-up samples: %d" % len(pts))

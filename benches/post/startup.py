@@ -1,6 +1,3 @@
-"""Post script of bench startup: cycles from the supply ramp until every later conversion has the
-ideal decision and a residue within 1 mV, from the deck's sample lines in $SIGNOFF_DIR/run.log. The
-deck stops after HOLD right conversions in a row, so a shorter final run counts as never settled."""
 import os
 import sys
 

@@ -1,7 +1,3 @@
-"""Prints the residue bench's 13 sweep points as a table (Vin, D, Vres, error) from a run's log.
-
-    python3 benches/post/table.py RUN_DIR VDD
-"""
 import os
 import sys
 

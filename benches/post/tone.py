@@ -1,5 +1,3 @@
-"""Post script of bench tone: sfdr_db of the held samples (Vres + D Vref)/2 of a coherent tone,
-from the deck's sample lines in $SIGNOFF_DIR/run.log."""
 import os
 import sys
 

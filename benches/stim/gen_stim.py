@@ -1,8 +1,3 @@
-"""Writes benches/stim/residue_stim.sp, the residue bench's input sources, from sequences.py.
-
-    python3 benches/stim/gen_stim.py            # rewrite the file
-    python3 benches/stim/gen_stim.py --check    # exit 1 if the committed file differs
-"""
 import os
 import sys
 

@@ -1,9 +1,3 @@
-"""Input sequences of the SHIRA benches, one value a 50 ns conversion (differential volts).
-
-The residue bench's PWL (benches/stim/residue_stim.sp) is generated from RESIDUE by gen_stim.py, and
-its post script labels each conversion from the same list, so the two can't drift apart unnoticed
-(the post script also checks each printed input against the list)."""
-
 T_NS = 50.0        # conversion period at 20 MS/s
 STEP_NS = 30.0     # the input moves in the amplify phase, after the sampling instant (23.5 ns)
 RAMP_NS = 1.0      # input edge
@@ -29,4 +23,6 @@ def residue_sequence():
     return seq
 
 
+# gen_stim.py writes the residue bench's PWL from this list and its post script labels the conversions
+# from it, so the two can't drift apart
 RESIDUE = residue_sequence()

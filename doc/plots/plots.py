@@ -1,4 +1,3 @@
-"""The datasheet's plots from the bench logs of a signoff run of signoff/shira.toml."""
 import argparse
 import importlib.util
 import math
@@ -15,6 +14,8 @@ import shira_meas as sm  # noqa: E402
 
 CORNERS = ("typical", "slow", "slow_hot", "fast")
 LOOP_FIGURES = ("dc_gain_db", "pm_deg", "boost_pm_deg", "cm_pm_deg")
+LOOP_CURVE = "loop_gain.txt"                                  # written by benches/loop_measure.ngs
+LOOP_COLUMNS = ["frequency", "loop_mag_db", "loop_phase_deg"]
 CORE = ("shira_ota", "shira_cmfb")
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100   # 600 x 400 px
 
@@ -34,6 +35,7 @@ def _load(name, path):
 residue_post = _load("shira_post_residue", os.path.join(POST, "residue.py"))
 tone_post = _load("shira_post_tone", os.path.join(POST, "tone.py"))
 mismatch_post = _load("shira_post_mismatch", os.path.join(POST, "mismatch.py"))
+model_fit = _load("shira_bench_model_fit", os.path.join(ROOT, "benches", "model_fit.py"))
 
 
 # READERS
@@ -89,6 +91,26 @@ def read_residue(run_folder, corner="typical"):
     if len(points) != 13:
         raise PlotError("expected 13 sweep points, found %d" % len(points))
     return points, netlist_label(path)
+
+
+def read_model_residue(run_folder, points, corner="typical"):
+    """The stage model's residue at the read instant, [(vin, D, vres)], at the inputs of the residue
+    points, from the agreement testbench's log of bench model_fit (fit/tb_fit.log), and the netlist
+    of the block decks that gave its parameters."""
+    path = bench_dir(run_folder, "model_fit", corner)
+    try:
+        model = model_fit.model_points(sm.read_log(os.path.join(path, "fit", "tb_fit.log")), "fit")
+    except sm.MeasError as e:
+        raise PlotError("model_fit at %s: %s" % (corner, e))
+    read = model_fit.INSTANTS_NS.index(48.4)
+    out = []
+    for vin, _, _ in points:
+        near = [key for key in model if abs(key - vin) < 1e-5]
+        if len(near) != 1:
+            raise PlotError("model_fit at %s gave %d residues at %g V" % (corner, len(near), vin))
+        d, res = model[near[0]]
+        out.append((vin, d, res[read]))
+    return out, netlist_label(path)
 
 
 def residue_error_mv(points):
@@ -163,6 +185,62 @@ def read_loop(run_folder):
     return out, labels.pop()
 
 
+def read_loop_curve(path):
+    """(frequency in Hz, |T| in dB, phase of T in deg) of a loop bench's curve file, frequency rising."""
+    if not os.path.isfile(path):
+        raise PlotError("no loop curve %s" % path)
+    lines = [line for line in sm.read_log(path) if line.strip()]
+    if not lines or lines[0].split() != LOOP_COLUMNS:
+        raise PlotError("%s does not begin with the columns %s" % (path, " ".join(LOOP_COLUMNS)))
+    freq, mag_db, phase_deg = [], [], []
+    for line in lines[1:]:
+        try:
+            f, m, p = (float(w) for w in line.split())
+        except ValueError:
+            raise PlotError("garbled line in %s: %r" % (path, line))
+        if not all(math.isfinite(v) for v in (f, m, p)) or not f > (freq[-1] if freq else 0):
+            raise PlotError("bad or unordered point in %s: %r" % (path, line))
+        freq.append(f)
+        mag_db.append(m)
+        phase_deg.append(p)
+    if len(freq) < 10:
+        raise PlotError("only %d points in %s" % (len(freq), path))
+    return freq, mag_db, phase_deg
+
+
+def loop_crossover(freq, mag_db, phase_deg):
+    """Frequency where |T| first falls through 1 and the phase margin 180 + phase there, interpolated
+    linearly in frequency as ngspice's meas does."""
+    mag = [10 ** (m / 20) for m in mag_db]
+    for k in range(1, len(freq)):
+        if mag[k - 1] > 1 >= mag[k]:
+            x = (mag[k - 1] - 1) / (mag[k - 1] - mag[k])
+            fc = freq[k - 1] + x * (freq[k] - freq[k - 1])
+            return fc, 180 + phase_deg[k - 1] + x * (phase_deg[k] - phase_deg[k - 1])
+    raise PlotError("the loop gain never falls through 0 dB")
+
+
+def read_loop_curves(run_folder):
+    """{corner: (frequency, dB, deg, crossover Hz, phase margin deg)} of the loop bench's curve at each
+    corner it ran; the crossover and margin must agree with the run's printed loop_ugf_mhz and pm_deg."""
+    top = os.path.join(run_folder, "spec", "loop")
+    found = [c for c in CORNERS if os.path.isdir(os.path.join(top, c))]
+    if not found:
+        raise PlotError("no loop runs in %s" % run_folder)
+    out = {}
+    for corner in found:
+        path = os.path.join(top, corner)
+        curve = read_loop_curve(os.path.join(path, LOOP_CURVE))
+        fc, pm = loop_crossover(*curve)
+        lines = sm.read_log(os.path.join(path, "run.log"))
+        printed_fc, printed_pm = 1e6 * sm.find_value(lines, "loop_ugf_mhz"), sm.find_value(lines, "pm_deg")
+        if abs(fc / printed_fc - 1) > 1e-3 or abs(pm - printed_pm) > 0.05:
+            raise PlotError("%s: the curve crosses at %.4g Hz with %.2f deg, the run printed %.4g Hz and %.2f deg"
+                            % (corner, fc, pm, printed_fc, printed_pm))
+        out[corner] = curve + (fc, pm)
+    return out
+
+
 def limits():
     """{figure: (row, bound, 'min' or 'max')} of the binding rows of signoff/shira.limits.toml."""
     with open(os.path.join(ROOT, "signoff", "shira.limits.toml"), "rb") as f:
@@ -201,29 +279,45 @@ def _save(fig, path):
     return path
 
 
-def plot_residue(plt, points, netlist, run, corner, path):
+def plot_residue(plt, points, model, netlist, run, corner, path):
     vref, thr = sm.VREF, sm.THRESHOLD
     bound = limits()["residue.error_mv"][1]
-    fig, (top, bottom) = _figure(plt, 2, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    fig, (top, middle, bottom) = _figure(plt, 3, 1, sharex=True, gridspec_kw={"height_ratios": [2.2, 1, 1]})
     for d, lo, hi in ((-1, -0.5, -thr), (0, -thr, thr), (1, thr, 0.5)):
-        top.plot([lo, hi], [2 * lo - d * vref, 2 * hi - d * vref], color="0.6", lw=1.2,
+        top.plot([lo, hi], [2 * lo - d * vref, 2 * hi - d * vref], color="0.5", lw=1, ls="--",
                  label="2 Vin - D Vref" if d == 0 else None)
     vin = [p[0] for p in points]
-    top.plot(vin, [p[2] for p in points], "o", ms=4, color="C0", label="Vres at 48.4 ns")
-    top.set_ylabel("Vres (V)")
-    top.legend(fontsize=7, loc="upper left")
-    top.grid(alpha=0.3)
-    error_mv = residue_error_mv(points)
-    bottom.axhline(bound, color="C3", lw=0.8, label="+-%g mV (residue_error)" % bound)
-    bottom.axhline(-bound, color="C3", lw=0.8)
-    bottom.plot(vin, error_mv, "o-", ms=3, lw=0.8, color="C0")
-    bottom.set_ylim(-1.2 * bound, 1.2 * bound)
-    bottom.set_ylabel("error (mV)")
-    bottom.legend(fontsize=6, loc="lower left")
-    bottom.set_xlabel("Vin, differential (V)")
-    bottom.grid(alpha=0.3)
-    fig.suptitle("Residue, 13-point sweep, %s\n%s, %s" % (corner, run, netlist), fontsize=8)
-    fig.tight_layout()
+    transistor_style = dict(marker="o", ms=6, mfc="none", ls="none", color="C0")
+    model_style = dict(marker="+", ms=6, ls="none", color="C1")
+    top.plot(vin, [p[2] for p in points], label="transistors, Vres at 48.4 ns", **transistor_style)
+    top.plot(vin, [m[2] for m in model], label="model at 48.4 ns", **model_style)
+    top.set_ylabel("Vres (V)", fontsize=8)
+    top.legend(fontsize=6, loc="upper left")
+
+    # error against the ideal, transistors and model
+    middle.axhline(bound, color="C3", lw=0.8, label="+-%g mV (residue_error)" % bound)
+    middle.axhline(-bound, color="C3", lw=0.8)
+    middle.plot(vin, residue_error_mv(points), **transistor_style)
+    middle.plot(vin, residue_error_mv(model), **model_style)
+    middle.set_ylim(-1.3 * bound, 1.3 * bound)
+    middle.set_ylabel("error (mV)", fontsize=7)
+    middle.legend(fontsize=6, loc="lower left")
+
+    diff_mv = [1e3 * (m[2] - p[2]) for p, m in zip(points, model)]
+    worst = max(abs(v) for v in diff_mv)
+    bottom.plot(vin, diff_mv, "o-", ms=3, lw=0.8, color="C2",
+                label="model - transistors, at most %.3f mV" % worst)
+    bottom.axhline(0, color="0.5", lw=0.6)
+    bottom.set_ylim(-1.5 * worst - 1e-3, 1.5 * worst + 1e-3)
+    bottom.set_ylabel("diff (mV)", fontsize=7)
+    bottom.legend(fontsize=6, loc="lower center")
+    bottom.set_xlabel("Vin, differential (V)", fontsize=8)
+    for ax in (top, middle, bottom):
+        ax.tick_params(labelsize=6)
+        ax.grid(alpha=0.3)
+    fig.suptitle("Residue, 13-point sweep, %s: transistors against the stage model\n%s, transistors: %s"
+                 % (corner, run, netlist), fontsize=8)
+    fig.tight_layout(h_pad=0.3)
     return _save(fig, path)
 
 
@@ -267,26 +361,31 @@ def plot_thresholds(plt, thresholds, netlist, run, path):
     return _save(fig, path)
 
 
-def plot_loop(plt, loop, netlist, run, path):
-    bounds = limits()
-    corners = list(loop)
-    fig, axes = _figure(plt, 2, 2, sharex=True)
-    for ax, name in zip(axes.flat, LOOP_FIGURES):
-        values = [loop[c][name] for c in corners]
-        row, bound, _ = bounds["loop." + name]
-        ax.plot(range(len(corners)), values, "o", ms=5, color="C0")
-        ax.axhline(bound, color="C3", lw=0.8)
-        for i, v in enumerate(values):
-            ax.annotate("%.1f" % v, (i, v), textcoords="offset points", xytext=(0, 5), ha="center", fontsize=6)
-        low, high = min(values + [bound]), max(values)
-        ax.set_xlim(-0.5, len(corners) - 0.5)
-        ax.set_ylim(low - 0.1 * (high - low) - 2, high + 0.25 * (high - low) + 2)
-        ax.set_title("%s (%s >= %g)" % (name, row, bound), fontsize=7)
-        ax.tick_params(labelsize=6)
-        ax.grid(axis="y", alpha=0.3)
-    for ax in axes[1]:
-        ax.set_xticks(range(len(corners)), corners)
-    fig.suptitle("Loop bench figures by corner\n%s, %s" % (run, netlist), fontsize=8)
+def plot_loop(plt, curves, netlist, run, path):
+    row, bound, _ = limits()["loop.pm_deg"]
+    fig, (top, bottom) = _figure(plt, 2, 1, sharex=True)
+    for k, (corner, (freq, mag_db, phase_deg, fc, pm)) in enumerate(curves.items()):
+        # from 1 kHz, where T and beta are read (below it the bench's DC paths shape T)
+        shown = [i for i, f in enumerate(freq) if f >= 1e3]
+        colour = "C%d" % k
+        top.semilogx([freq[i] for i in shown], [mag_db[i] for i in shown], color=colour, lw=1,
+                     label="%s: %.0f MHz, PM %.1f deg" % (corner, fc / 1e6, pm))
+        bottom.semilogx([freq[i] for i in shown], [phase_deg[i] for i in shown], color=colour, lw=1)
+        top.plot([fc], [0], "o", ms=4, color=colour)
+        bottom.plot([fc], [pm - 180], "o", ms=4, color=colour)
+    top.axhline(0, color="0.5", lw=0.8)
+    top.set_ylabel("|T| (dB)", fontsize=8)
+    top.legend(fontsize=6, loc="lower left", title="crossover, phase margin", title_fontsize=6)
+    top.grid(alpha=0.3)
+    bottom.axhline(bound - 180, color="C3", lw=0.8, ls="--", label="PM %g deg (%s)" % (bound, row))
+    bottom.set_ylabel("phase of T (deg)", fontsize=8)
+    bottom.set_yticks([0, -90, -180, -270])
+    bottom.set_xlabel("frequency (Hz)", fontsize=8)
+    bottom.legend(fontsize=6, loc="lower left")
+    bottom.grid(alpha=0.3)
+    for ax in (top, bottom):
+        ax.tick_params(labelsize=7)
+    fig.suptitle("Differential loop gain T of the loop bench, amplify phase\n%s, %s" % (run, netlist), fontsize=8)
     fig.tight_layout()
     return _save(fig, path)
 
@@ -305,18 +404,23 @@ def main(argv=None):
 
     run = args.run or run_label(args.run_folder)
     points, residue_netlist = read_residue(args.run_folder, args.corner)
+    model, model_netlist = read_model_residue(args.run_folder, points, args.corner)
+    if model_netlist != residue_netlist:
+        raise PlotError("the residue and model_fit runs used different netlists: %s; %s"
+                        % (residue_netlist, model_netlist))
     held, sfdr, tone_netlist = read_tone(args.run_folder, args.corner)
     thresholds, mismatch_netlist = read_thresholds(args.run_folder)
-    loop, loop_netlist = read_loop(args.run_folder)
+    _, loop_netlist = read_loop(args.run_folder)
+    curves = read_loop_curves(args.run_folder)
     os.makedirs(args.out_dir, exist_ok=True)
     out = args.out_dir
     made = [
-        plot_residue(plt, points, residue_netlist, run, args.corner,
+        plot_residue(plt, points, model, residue_netlist, run, args.corner,
                      os.path.join(out, "residue_%s.png" % args.corner)),
         plot_tone(plt, held, sfdr, tone_netlist, run, args.corner,
                   os.path.join(out, "tone_spectrum_%s.png" % args.corner)),
         plot_thresholds(plt, thresholds, mismatch_netlist, run, os.path.join(out, "mismatch_thresholds.png")),
-        plot_loop(plt, loop, loop_netlist, run, os.path.join(out, "loop_figures.png")),
+        plot_loop(plt, curves, loop_netlist, run, os.path.join(out, "loop_figures.png")),
     ]
     for path in made:
         print("wrote %s (%d bytes)" % (path, os.path.getsize(path)))
