@@ -1,7 +1,3 @@
-"""Command bench mismatch, one seeded sample at one corner: benches/mismatch_search.sp finds the
-thresholds on the stage, benches/mismatch_points.sp converts the points around them on the stage (both
-without its next stage); then the figures of benches/post/mismatch.py are printed and
-the decks' processor time is written to cpu_seconds.txt. A failed simulation exits non-zero."""
 import os
 import re
 import resource
@@ -36,54 +32,16 @@ def simulate(name, run_dir):
     return lines
 
 
-def instances(text):
-    """The subcircuit instances (name, nodes and cell) of a netlist's top level, in order."""
-    out, depth = [], 0
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        first = words[0].lower()
-        if first == ".subckt":
-            depth += 1
-        elif first == ".ends":
-            depth -= 1
-        elif first.startswith("x") and depth == 0:
-            out.append(tuple(w.lower() for w in words if "=" not in w))
-    return out
-
-
-def check_draw_order(search_text, points_text):
-    """The kit draws mismatch in netlist order from one seeded stream, so the stage must be the first
-    instance of both decks."""
-    for name, text in (("benches/mismatch_search.sp", search_text), ("benches/mismatch_points.sp", points_text)):
-        first = instances(text)[:1]
-        if not first or first[0][-1] != "shira_stage":
-            raise sm.MeasError("%s does not begin with the stage (shira_stage), so the stage would take "
-                               "other mismatch draws there" % name)
-
-
-def read(path):
-    with open(path) as f:
-        return f.read()
-
-
 def main():
     run_dir, vdd = sm.run_env()
-    check_draw_order(read(os.path.join(ROOT, "benches", "mismatch_search.sp")),
-                     read(os.path.join(ROOT, "benches", "mismatch_points.sp")))
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(key):
             raise sm.MeasError("%s is not set" % key)
-    search = simulate("mismatch_search", run_dir)
-    hi, lo = figures_of.thresholds(search)
-    with open(os.path.join(run_dir, "thresholds.sp"), "w") as f:
-        f.write("* thresholds found by benches/mismatch_search.sp\n.param thr_hi = %.9g thr_lo = %.9g\n" % (hi, lo))
-    points = simulate("mismatch_points", run_dir)
+    lines = simulate("mismatch", run_dir)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(run_dir, "cpu_seconds.txt"), "w") as f:
         f.write("%.2f\n" % (used.ru_utime + used.ru_stime))
-    for name, value in figures_of.figures(search, points, vdd):
+    for name, value in figures_of.figures(lines, vdd):
         print("%s = %s" % (name, value))
 
 

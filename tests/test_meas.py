@@ -302,24 +302,27 @@ def test_post_missing_or_garbled_input_fails(script, tmp_path):
     assert run_post(script, "SAMPLE point 1 0.1 zz\n", tmp=tmp_path).returncode != 0
 
 
-def mismatch_logs(tmp, comp, stage):
-    for name, text in (("mismatch_search.log", comp), ("mismatch_points.log", stage)):
-        with open(os.path.join(tmp, name), "w") as f:
-            f.write(text)
+def mismatch_log(tmp, text):
+    with open(os.path.join(tmp, "mismatch.log"), "w") as f:
+        f.write(text)
 
 
-def edge_lines(n=8, peak=0.1667, err_v=0.0):
-    # n conversions at +1/12 V (D = 0, ideal residue 1/6 V); the last one carries err_v and the
-    # residue of the first is -peak
+def edge_lines(hi=0.140, lo=-0.100, n=8, peak=None, err_v=0.0):
+    # the sweep points and each threshold +-1 mV, ideal residues; the first one's residue is -peak
+    # and the last one carries err_v
+    inputs = [1 / 12, -1 / 12, 2 / 12, -2 / 12, hi - 1e-3, hi + 1e-3, lo - 1e-3, lo + 1e-3][:n]
     out = []
-    for i in range(n):
-        vres = 2 / 12 + (err_v if i == n - 1 else 0.0)
-        out.append(line("edge", 3 + i, 1 / 12, 0, VDD, -peak if i == 0 else vres))
+    for i, vin in enumerate(inputs):
+        d = (vin > hi) + (vin > lo) - 1
+        vres = 2 * vin - d * 0.5 + (err_v if i == n - 1 else 0.0)
+        if i == 0 and peak is not None:
+            vres = -peak
+        out.append(line("edge", 13 + i, vin, VDD if vin > hi else 0, VDD if vin > lo else 0, vres))
     return "\n".join(out) + "\n"
 
 
 def test_post_mismatch_end_to_end(tmp_path):
-    mismatch_logs(tmp_path, "THRESH hi 0.140\nTHRESH lo -0.100\n", edge_lines(peak=0.42, err_v=2e-3))
+    mismatch_log(tmp_path, "THRESH hi 0.140\nTHRESH lo -0.100\n" + edge_lines(peak=0.42, err_v=2e-3))
     r = run_post("mismatch.py", "", tmp=tmp_path)
     assert r.returncode == 0, r.stderr
     out = dict(l.split(" = ") for l in r.stdout.splitlines())
@@ -329,14 +332,15 @@ def test_post_mismatch_end_to_end(tmp_path):
     assert float(out["residue_error_mv"]) == pytest.approx(586.7, abs=0.1)
 
 
-@pytest.mark.parametrize("comp,stage", [
-    ("THRESH hi 0.140\n", edge_lines()),                          # low threshold missing
-    ("THRESH hi 0.140\nTHRESH lo -0.1x\n", edge_lines()),         # garbled threshold
-    ("THRESH hi 0.140\nTHRESH lo -0.100\n", edge_lines(n=7)),     # a residue point missing
-    ("THRESH hi 0.140\nTHRESH lo -0.100\n", ""),                  # whole stage printed nothing
+@pytest.mark.parametrize("text", [
+    "THRESH hi 0.140\n" + edge_lines(),                           # low threshold missing
+    "THRESH hi 0.140\nTHRESH lo -0.1x\n" + edge_lines(),          # garbled threshold
+    "THRESH hi 0.140\nTHRESH lo -0.100\n" + edge_lines(n=7),      # a residue point missing
+    "THRESH hi 0.140\nTHRESH lo -0.100\n" + edge_lines(hi=0.150),  # points not at the threshold
+    "THRESH hi 0.140\nTHRESH lo -0.100\n",                        # no residue points
 ])
-def test_post_mismatch_missing_or_garbled_fails(comp, stage, tmp_path):
-    mismatch_logs(tmp_path, comp, stage)
+def test_post_mismatch_missing_or_garbled_fails(text, tmp_path):
+    mismatch_log(tmp_path, text)
     assert run_post("mismatch.py", "", tmp=tmp_path).returncode != 0
 
 

@@ -1,8 +1,6 @@
-"""Tests of the mismatch command bench's own code (benches/mismatch.py): the guard that keeps the
-search deck's mismatch draws equal to the whole stage's, the log check, and its refusal to run
-without signoff's environment."""
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 
@@ -10,44 +8,105 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+import mismatch as post  # noqa: E402
 import shira_meas as sm  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("mismatch_bench", os.path.join(ROOT, "benches", "mismatch.py"))
 mb = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(mb)
 
+VDD = 1.08
 
-def read(*parts):
-    with open(os.path.join(ROOT, *parts)) as f:
-        return f.read()
+# A behavioural stand-in for the stage (test only): ideal comparators at thr_hi and thr_lo and an
+# ideal residue 2 vin - D Vref of the input held at the end of p1e, so the deck's bisection and points have known answers.
+STAND_IN = """* behavioural stand-in for shira_stage
+.subckt shira_stage vinp vinn vrefp vrefn vcm ibias p1 p1e p2 voutp voutn dhi dlo vdd vss
+Rb ibias vss 10k
+* input held at the end of p1e, as the stage samples it
+Ein track vss vinp vinn 1
+Shold track held p1e vss hold_switch
+Chold held vss 1p
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+Bhi dhi vss V = v(vdd)*(0.5 + 0.5*tanh((v(held) - {thr_hi})/5e-5))
+Blo dlo vss V = v(vdd)*(0.5 + 0.5*tanh((v(held) - {thr_lo})/5e-5))
+Bres res vss V = 2*v(held) - ((v(dhi) + v(dlo))/v(vdd) - 1)*(v(vrefp) - v(vrefn))
+Bp voutp vss V = v(vcm) + v(res)/2
+Bn voutn vss V = v(vcm) - v(res)/2
+.ends shira_stage
+"""
 
 
-STAGE_FIRST = ".include h\nVdd vdd 0 1\nXdut a b c shira_stage\nXld d e shira_load\n"
+def run_deck(tmp_path, monkeypatch, thr_hi, thr_lo):
+    """The bench's deck, run by the bench's own code, on the stand-in: its figures and log lines."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "cells").mkdir()
+    shutil.copy(os.path.join(ROOT, "benches", "mismatch.sp"), root / "benches")
+    shutil.copy(os.path.join(ROOT, "benches", "stage_sources.sp"), root / "benches")
+    (root / "cells" / "shira_stage.spice").write_text(STAND_IN)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=%g thr_hi=%g thr_lo=%g\n" % (VDD, thr_hi, thr_lo))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no leaf cells\n")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    monkeypatch.setattr(mb, "ROOT", str(root))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines = mb.simulate("mismatch", str(run_dir))
+    return dict(post.figures(lines, VDD)), lines
 
 
-def test_instances_reads_top_level_only():
-    text = ".subckt shira_stage a b\nXph p1 p2 shira_phbuf\n.ends\nXdut n1\n+ n2 shira_stage\nXw a 0 cparasitic c=1f\n"
-    assert mb.instances(text) == [("xdut", "n1", "n2", "shira_stage"), ("xw", "a", "0", "cparasitic")]
+def test_deck_finds_thresholds_and_converts_their_bounds(tmp_path, monkeypatch):
+    figures, lines = run_deck(tmp_path, monkeypatch, 0.1303, -0.1117)
+    assert post.thresholds(lines) == (pytest.approx(0.130), pytest.approx(-0.112))
+    assert float(figures["threshold_error_mv"]) == pytest.approx(13.0)
+    # -0.113 V (D = -1) gives the largest residue, 2 (-0.113) + 0.5 = 0.274 V
+    assert float(figures["residue_peak_mv"]) == pytest.approx(274.0, abs=0.05)
+    assert float(figures["residue_error_mv"]) < 0.05
+    steps = [l for l in lines if l.startswith("STEP")]
+    assert len(steps) == 17
 
 
-def test_draw_order_accepts_stage_first():
-    mb.check_draw_order(STAGE_FIRST, STAGE_FIRST)
+def test_deck_converts_an_untested_window_edge(tmp_path, monkeypatch):
+    # a high threshold beyond the window: every step decides 0, so the edge 0.189 V is converted last
+    figures, lines = run_deck(tmp_path, monkeypatch, 0.195, -0.125 + 0.0005)
+    assert post.thresholds(lines)[0] == pytest.approx(0.188)
+    assert float(figures["threshold_error_mv"]) == pytest.approx(63.0)
+    assert float(figures["residue_peak_mv"]) == pytest.approx(378.0, abs=0.05)   # 2 x 0.189 V, D = 0
+    assert len([l for l in lines if l.startswith("STEP")]) == 18
 
 
-@pytest.mark.parametrize("other", [
-    ".include h\nXld d e shira_load\nXdut a b c shira_stage\n",     # the load drawn before the stage
-    ".include h\nXchi a b shira_comp\nXdut a b c shira_stage\n",    # a block of the stage outside it, first
-    ".include h\nVdd vdd 0 1\n",                                     # no stage at all
-])
-def test_draw_order_refuses_another_first_instance(other):
+def sample(k, vin, dhi, dlo, vres):
+    return "SAMPLE edge %d %.9g %.9g %.9g %.9g" % (k, vin, dhi, dlo, vres)
+
+
+def points_log(hi=0.130, lo=-0.112, drop=None, shift=None):
+    rows = [(13, 1 / 12, 0, VDD), (14, -1 / 12, 0, VDD), (15, 2 / 12, VDD, VDD), (16, -2 / 12, 0, 0),
+            (5, hi - 1e-3, 0, VDD), (6, hi + 1e-3, VDD, VDD), (11, lo - 1e-3, 0, 0), (12, lo + 1e-3, 0, VDD)]
+    out = ["THRESH hi %g" % hi, "THRESH lo %g" % lo]
+    for i, (k, vin, dh, dl) in enumerate(rows):
+        if i == drop:
+            continue
+        if i == shift:
+            vin += 2e-3
+        d = (dh > VDD / 2) + (dl > VDD / 2) - 1
+        out.append(sample(k, vin, dh, dl, 2 * vin - d * 0.5))
+    return out
+
+
+def test_post_known_answer():
+    figures = dict(post.figures(points_log(), VDD))
+    assert float(figures["threshold_error_mv"]) == pytest.approx(13.0)
+    assert float(figures["residue_peak_mv"]) == pytest.approx(274.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", [{"drop": 0}, {"drop": 5}, {"shift": 6}, {"shift": 1}])
+def test_post_refuses_a_missing_or_misplaced_point(case):
     with pytest.raises(sm.MeasError):
-        mb.check_draw_order(other, STAGE_FIRST)
-    with pytest.raises(sm.MeasError):
-        mb.check_draw_order(STAGE_FIRST, other)
-
-
-def test_project_files_keep_the_draw_order():
-    mb.check_draw_order(read("benches", "mismatch_search.sp"), read("benches", "mismatch_points.sp"))
+        post.figures(points_log(**case), VDD)
 
 
 @pytest.mark.parametrize("text,bad", [
@@ -57,6 +116,7 @@ def test_project_files_keep_the_draw_order():
     ("meas tran vres_k find vres at=1e-6 failed!", True),
     ("Undefined parameter [thr_hi]", True),
     ("Note: Starting dynamic gmin stepping", False),
+    ("tran simulation interrupted", False),
     ("THRESH hi 0.125", False),
     ("SAMPLE edge 3 0.0833 0 1.08 0.1666", False),
 ])
@@ -70,4 +130,4 @@ def test_command_without_signoff_environment_fails(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "mismatch.py")], capture_output=True,
                        text=True, env=env, cwd=ROOT)
     assert r.returncode != 0
-    assert "SIGNOFF_HEADER" in r.stderr or "draws" in r.stderr
+    assert "SIGNOFF_HEADER" in r.stderr

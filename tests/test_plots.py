@@ -148,13 +148,13 @@ def test_thresholds_in_sample_order():
 
 
 def test_thresholds_missing_line_fails(run):
-    edit(run / "spec/mismatch/slow_sample_2/mismatch_search.log", "THRESH lo -0.0945\n", "")
+    edit(run / "spec/mismatch/slow_sample_2/mismatch.log", "THRESH lo -0.0945\n", "")
     with pytest.raises(Error):
         plots.read_thresholds(run)
 
 
 def test_thresholds_garbled_line_fails(run):
-    edit(run / "spec/mismatch/slow_sample_3/mismatch_search.log", "THRESH hi 0.1105", "THRESH hi 0.11.05")
+    edit(run / "spec/mismatch/slow_sample_3/mismatch.log", "THRESH hi 0.1105", "THRESH hi 0.11.05")
     with pytest.raises(Error):
         plots.read_thresholds(run)
 

@@ -1,7 +1,3 @@
-"""Figures of the command bench mismatch: threshold_error_mv from the thresholds that the search deck
-found by bisection (THRESH lines of mismatch_search.log), residue_peak_mv and residue_error_mv from the
-whole stage's sample lines (mismatch_points.log), both in $SIGNOFF_DIR. benches/mismatch.py runs the
-decks and then these; run alone, this reads the logs of a finished run."""
 import os
 import re
 import sys
@@ -11,6 +7,7 @@ import shira_meas as sm  # noqa: E402
 
 _THR = re.compile(r"^THRESH\s+(hi|lo)\s+(" + sm._NUM + r")\s*$")
 NPOINTS = 8   # +-83.3, +-166.7 mV and each threshold +-1 mV
+INPUT_TOL = 0.2e-3   # the input as read from the waveform
 
 
 def thresholds(lines):
@@ -27,12 +24,16 @@ def thresholds(lines):
     return found["hi"], found["lo"]
 
 
-def figures(search_lines, points_lines, vdd):
-    """[(name, value)] of the bench from the two decks' logs."""
-    hi, lo = thresholds(search_lines)
-    samples = [s for s in sm.parse_samples(points_lines) if s[0] == "edge"]
+def figures(lines, vdd):
+    """[(name, value)] of the bench from its deck's log."""
+    hi, lo = thresholds(lines)
+    samples = [s for s in sm.parse_samples(lines) if s[0] == "edge"]
     if len(samples) != NPOINTS:
         raise sm.MeasError("expected %d residue points, found %d" % (NPOINTS, len(samples)))
+    inputs = [vals[0] for _, _, vals in samples]
+    for want in (1 / 12, -1 / 12, 2 / 12, -2 / 12, hi - 1e-3, hi + 1e-3, lo - 1e-3, lo + 1e-3):
+        if not any(abs(v - want) < INPUT_TOL for v in inputs):
+            raise sm.MeasError("no residue point at %.4f V" % want)
     return [("threshold_error_mv", "%.4g" % sm.worst_threshold_error_mv(hi, lo)),
             ("residue_peak_mv", "%.5g" % sm.residue_peak_mv(samples, "edge")),
             ("residue_error_mv", "%.5g" % sm.residue_figures(samples, vdd, ("edge",))["error_mv"])]
@@ -40,9 +41,8 @@ def figures(search_lines, points_lines, vdd):
 
 def main():
     run_dir, vdd = sm.run_env()
-    search = sm.read_log(os.path.join(run_dir, "mismatch_search.log"))
-    points = sm.read_log(os.path.join(run_dir, "mismatch_points.log"))
-    for name, value in figures(search, points, vdd):
+    lines = sm.read_log(os.path.join(run_dir, "mismatch.log"))
+    for name, value in figures(lines, vdd):
         print("%s = %s" % (name, value))
 
 

@@ -155,7 +155,7 @@ def read_thresholds(run_folder):
         m = re.match(r"^\w+_sample_(\d+)$", name)
         if not m:
             continue
-        hi, lo = mismatch_post.thresholds(sm.read_log(os.path.join(top, name, "mismatch_search.log")))
+        hi, lo = mismatch_post.thresholds(sm.read_log(os.path.join(top, name, "mismatch.log")))
         out.append((int(m.group(1)), hi, lo))
         labels.add(netlist_label(os.path.join(top, name)))
     if not out:
