@@ -146,7 +146,7 @@ met or not built yet, which CI prints.
 
 - `cells/`: the blocks; `layout/`: the OTA core's layout script and its PNG renderer; `benches/`:
   ngspice decks (`residue`, `loop` with its measurement script `loop_measure.ngs`, `startup`, `tone`,
-  the two decks of the `mismatch` command bench and its script `mismatch.py`, and the block benches
+  the `mismatch` command bench's deck and its script `mismatch.py`, and the block benches
   `comp`, `switch`), the shared whole-stage fixture and sources, the stimulus generator
   (`benches/stim/`) and the post scripts that turn sample lines into figures (`benches/post/`).
 - `model/`: the real-number SystemVerilog model of the stage (`shira_stage.sv`) and the ideal 9-bit

@@ -162,8 +162,10 @@ scripts in `benches/post/`, and it needs matplotlib.
 
 ![Residue at typical](residue_typical.png)
 
-`doc/residue_typical.png` shows the residue bench's 13 sweep points at typical against 2 Vin - D Vref,
-and their error against the +-1.0 mV of residue_error (core extracted).
+`doc/residue_typical.png` shows the residue at typical against the input: the residue bench's 13
+sweep points on transistors (core extracted), the model's residue at the same inputs from the
+`model_fit` run, and 2 Vin - D Vref. The lower axes give the transistors' error against the 1.0 mV of
+residue_error and the model's difference from the transistors.
 
 ![Tone spectrum at typical](tone_spectrum_typical.png)
 
@@ -178,6 +180,6 @@ slow, against +-125 mV and the +-60 mV band of threshold_offset (core extracted)
 
 ![Loop figures](loop_figures.png)
 
-`doc/loop_figures.png` shows the loop bench's dc_gain_db, pm_deg, boost_pm_deg and cm_pm_deg at each
-corner against their rows (core extracted). The loop deck prints these figures only, not a gain and
-phase curve.
+`doc/loop_figures.png` shows the loop gain T (magnitude and phase) of the loop bench at the four
+corners (core extracted), with each crossover and its phase margin marked. The loop deck writes the
+curve to `loop_gain.txt` in its run folder.

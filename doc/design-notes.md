@@ -151,6 +151,20 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   of the 100 ps clock edges, and no single size moves them all under vdd. Whether 1.42 V for tens of
   picoseconds is harmless to the sg13_lv oxide needs the kit's reliability limits, which are not in
   the kit's text files on this machine, so it is not claimed.
+- Second attempt (switch block bench at six corners, scratch copy, not taken). We drove the
+  bottom-plate pull-down through rppd (two pull-downs, XM7 through 76 kOhm and a late XM7h through
+  100 kOhm, with a 0.15u PMOS to start n7's rise), widened XM4 to 1u, slowed XM5's gate through
+  31 kOhm and added a cascode XM13b (gate on tb) above XM13. The largest device pair fell from 1.415
+  to 1.343 V at fast, from 1.420 to 1.349 V at ss_cold_hi and from 1.416 to 1.344 V at ff_pass_wcs.
+  That is still over vdd (1.32 V) by about 25 mV for up to 150 ps. The switch got worse elsewhere.
+  Its on-resistance at slow rose from 127 to 135 ohm, and the gate left 1 ns after turn-off rose
+  from 67 to 110 mV at typical and from 45 to 64 mV at ss_cold_hi. The residue bench's error_mv was
+  0.166 mV at fast and 0.199 mV at slow (0.164 and 0.181 as drawn). The scratch run also showed that
+  XM13's gate-drain (g - x) sits at 1.16 V through the whole on phase at slow, which XM13b fixes.
+- In the whole stage the phase buffer's q1 and q1b themselves overshoot the rails at their edges
+  (about 1.345 V at fast, q1 down to -64 mV at slow). The residue bench's stress_v takes the switch's
+  clock terminals from q1 and q1b, so it can't reach vdd through `shira_bootsw` alone. The phase
+  buffer's output stage needs its own fix first.
 
 ## Settling tail and start-up common mode (slow, schematic)
 - Seen: after the main settling the residue of +-0.5 V still creeps by about 45 uV over the last
@@ -181,6 +195,27 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   against 0.178. The tail comes from elsewhere (the bias start-up from the ramp is the next suspect);
   the CMFB is unchanged. The tone bench needs its 8 warm-up conversions: with 3, sfdr_db fell from
   82.4 to 65.0 dB at slow and from 96.5 to 94.4 dB at fast.
+- Start-up CM tail, found (scratch probe decks at slow, one change at a time). The SC CMFB holds the
+  output CM as charge on cmfb, and with its refresh caps equal to its sense caps each refresh removes
+  half of that charge's error. From the zero state cmfb and the gates it drives start at 0 V while the
+  bias settles only by conversion 3 (vbcm in p1 0.061, 0.088, 0.308 and 0.350 V at conversions 0 to
+  3, and the NMOS boosters railed until conversion 2), so the CMFB enters conversion 3 about 160 mV off.
+  - Refresh caps three times larger (a scratch edit of the drawn CMFB) made the decay about 0.3 a
+    conversion (theory 0.25), so the memory is the CMFB's charge. That cost 1 mV of residue error.
+  - vcmi held by a bench source changed nothing.
+  - Presetting cmfb alone to vbcm in p1 left 55 to 63 mV at conversion 3, because the 4u reset
+    switches of `shira_sc` at ss and -40 C let the OTA's p1 current lift the outputs 116 mV above vcm.
+    Presetting cmfb and the outputs until conversion 3 removed the tail (10.5, 8.2 and 1.7 mV at
+    conversions 3 to 5).
+  - A power-on preset cell (an RC pulse of a 1 pF cap_cmim and rhigh, gating in each p1 a 4u switch
+    from cmfb to vbcm and a 16u TG from each output to vcm) cut the tail to 39.6, 13.2, 4.6 and 4.2 mV
+    at conversions 3 to 6 at slow. error_mv read 0.195 mV at slow (0.181 as drawn), 0.146 at fast
+    (0.164), 0.069 at typical and 0.065 at slow_hot. The 0.181 of the drawn stage was flattered by the
+    tail, because its worst point (-0.4167 V) read -199 uV once settled in a longer run.
+  - Not taken. With the preset cell the tone bench with 3 warm-ups still gave 83.11, 65.23, 70.90 and
+    93.37 dB at typical, slow, slow_hot and fast (91.37, 82.44, 85.34 and 96.53 with 8 as drawn), and
+    the start-up figure at slow stayed at 4 cycles. So it would not shorten any bench, and a pulse
+    from the supply ramp fails with a slow ramp.
 
 ## Bench start and CI time
 - Operating point through the transient fallback: the inputs sat at vcm and the bias currents at 20 uA
@@ -287,6 +322,31 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   40 samples' searches alone take about 6,000 core-seconds, and the residue, tone, startup and loop
   benches about 5,600 more at their loosest tolerances: the 10,000 budget is out of reach without a
   threshold search that takes fewer whole-stage conversions than a bisection of 1 mV does.
+- CI time, fourth attempt: one deck a mismatch sample (`benches/mismatch.sp`). The bisection now takes
+  six steps of 2 mV in each +-64 mV window, so the two bounds it ends on are the found threshold +-1 mV,
+  and the search has already converted both. Only the four sweep points were left for a second deck,
+  and they now follow in the same run. A sample takes 17 conversions at reltol 1e-4, where it took 15
+  at 1e-4 and 11 at 2e-4 (3 of those warm-up). We compared seeds 1 to 6 at slow with the CI run of
+  fb1f0b3:
+
+  | seed | thresholds (V), one deck | thresholds (V), two decks | residue_peak_mv | residue_error_mv | processor s |
+  |---|---|---|---|---|---|
+  | 1 | 0.122 / -0.122 | 0.1225 / -0.1225 | 254.23 / 253.17 | 0.235 / 0.257 | 126 / 181 |
+  | 2 | 0.116 / -0.120 | 0.1155 / -0.1195 | 264.12 / 265.25 | 1.885 / 1.837 | 122 / 177 |
+  | 3 | 0.116 / -0.136 | 0.1155 / -0.1355 | 272.61 / 271.62 | 2.613 / 2.617 | 116 / 181 |
+  | 4 | 0.120 / -0.120 | 0.1205 / -0.1195 | 260.13 / 259.27 | 2.175 / 2.267 | 124 / 175 |
+  | 5 | 0.130 / -0.120 | 0.1305 / -0.1195 | 259.53 / 260.31 | 1.654 / 1.651 | 117 / 184 |
+  | 6 | 0.114 / -0.120 | 0.1145 / -0.1195 | 268.34 / 267.34 | 1.912 / 1.929 | 127 / 197 |
+
+  Every threshold is within 0.5 mV of the two-deck search. residue_peak_mv moves by up to 1.1 mV,
+  because the points at threshold +-1 mV now lie on the search's 2 mV grid. A threshold that is at the
+  edge of its window leaves a bound that no step converted, so the deck converts that bound at the
+  end. The deck's known-answer test runs it on a behavioural stand-in of the stage, with one threshold
+  inside its window and one beyond it.
+- Start-up CM tail, vcmi: with a quarter-size vcmi decoupling cap in `shira_bias` (XCV 18u in place of
+  36u, residue bench at slow, scratch copy) vcmi settled faster, but the output CM stayed at 143, 84, 43
+  and 25 mV above vcm at conversions 3 to 6 (146, 85, 43 and 25 as drawn). So vcmi does not set the
+  tail either, and the cap is unchanged.
 - CI stopped in `make extract` once `signoff/ota.toml` named the merged netlists as its extraction
   (`extracted = ...merged.spice`): `signoff extract` on that configuration wants those files, which
   only the merge after it writes. Fix: `make extract` runs on `layout/extract.toml`, the drawn cells
@@ -331,6 +391,25 @@ schematic (transistors and kit passives, estimated wire loads) unless a note say
   0.18 to 0.52 mV (the high-side PMOS cascode deeper in triode while the start-up CM is still high),
   because a resistor shifts the level most at wcs. The fix in view is a reference that follows Vdsat,
   from a replica of the fold device at its own current density.
+- Second attempt at that crossing (scratch copy, loop bench at the four sign-off corners and the nine
+  crossings, residue at typical, slow and fast, not taken). With ideal references at ff_hot_lo, vrefn
+  at 0.13, 0.15 and 0.17 V gave 79.9, 82.9 and 84.5 dB, while vdd - vrefp from 0.13 to 0.17 V moved
+  the gain by only 0.4 dB, so the NMOS side sets it. A booster reference that moves away from the
+  vbcm replica's own fold node also shifts the output CM by about 1.1 mV a mV. So vrefn and vrefp
+  became the fold nodes of the vbcm replica itself, with the replica's cascode gates from NMOS and PMOS
+  self-cascode stacks on 10 uA mirrors (about 24 uW more). vrefn then followed Vdsat (0.12 V cold,
+  0.14 to 0.15 V hot), and ota_gain at ff_hot_lo rose from 76.47 to 80.68 dB, with every loop row met
+  at twelve of the thirteen corners and residue_error 0.090, 0.175 and 0.163 mV at typical, slow and
+  fast. It failed at ss_cold_hi. There the loop bench's operating point did not converge (gmin and
+  source stepping failed, and the transient fallback settled with the outputs 0.11 V apart, op_ok 0).
+  Its PMOS stack's width traded that corner against ss_pass_bcs (4.5u loses ss_cold_hi, 5u loses
+  ss_pass_bcs). It also cost boost_pm at fast (46.2 against 47.18 degrees, row 45) and 1.2 dB of gain
+  at slow. Whether the lopsided state is a second operating point or only the solver's start was not
+  found, so the change is not taken and the row stays open. Earlier variants are kept in the record.
+  vrefn taken straight from the self-cascode's middle node tracked Vdsat best but left the output CM
+  21 mV low at ff_hot_lo, because the replica's cascode was in triode when hot. A 5 uA stack gave
+  75.4 dB. XMRNC in 11 um fingers (ng=6) moved vrefn 17 mV lower, so a layout of that device must keep
+  its fingers or be simulated again.
 - At the cold crossings the first measured residue points still carry 60 to 120 mV of start-up CM,
   so the warm-up margin is thin there.
 - Whole-stage transients 1.5 to 1.8 times slower on the extracted core: Magic writes one PSP instance
