@@ -105,16 +105,20 @@ them.
        + 50 mV for at most 16 ps), XM9's and XM6b's gate-source at turn-off (the bottom plate falls
        before the gate, up to 92 ps) and XM5/XM6a when bb undershoots at turn-on (up to 144 ps). Three
        sizings tried on the ``switch`` bench moved one pair at the cost of another or of the turn-off;
-       whether tens of picoseconds at 1.42 V are harmless needs the kit's oxide limits, which are not
-       shown, so it stays in ``signoff/pending``
+       a second attempt (rppd-driven bottom-plate pull-downs, a wider XM4, a slowed XM5 gate and a
+       cascode XM13b) brought the worst pair to 1.343 V at fast on the ``switch`` bench, still over
+       vdd, at the cost of on-resistance and turn-off, and was not taken. In the stage the phase
+       buffer's q1 and q1b overshoot to about 1.345 V at fast themselves. Whether tens of picoseconds
+       at 1.42 V are harmless needs the kit's oxide limits, which are not shown, so it stays in
+       ``signoff/pending``
    * - R12
      - the 13-point grid can't fail residue_range; the function row hangs on the sign of a 0.1 mV error
      - medium
      - ``mismatch`` reads the residue at each found threshold +-1 mV; missed_points counts wrong
        decisions and residues more than 10 mV off
      - ``mismatch`` residue_peak_mv (40 samples at slow); unit tests of the post scripts
-     - handled: residue_peak_mv at most 309.7 (row 500), threshold_error_mv at most 30.5 (row 60), 40 samples at
-       slow (CI run of bf49cfe)
+     - handled: residue_peak_mv at most 310.4 (row 500), threshold_error_mv at most 31 (row 60), 40
+       samples at slow (CI run of 11eb994); the bisection's own bounds are the found threshold +-1 mV
    * - S1
      - plain switches at mid-supply barely conduct at 1.08 V, slow, cold
      - high
@@ -139,15 +143,15 @@ them.
    * - C1
      - the CI budget can't be met by the tolerance alone
      - medium
-     - each deck at the loosest tolerance that keeps its figures (residue, startup and the mismatch
-       points at reltol 2e-4 with chgtol 3e-14); the mismatch points on the stage without its next
-       stage; start-up that ends once decided; the drawn core's own bench on the merged extraction. The
-       threshold search on the comparators in their stage context was tried and not taken
+     - each deck at the loosest tolerance that keeps its figures (residue and startup at reltol 2e-4
+       with chgtol 3e-14); start-up that ends once decided; the drawn core's own bench on the merged
+       extraction; one deck a mismatch sample (17 stage conversions, its 2 mV bisection's bounds being
+       the threshold +-1 mV points). The threshold search on the comparators in their stage context was
+       tried and not taken
      - ``.ci/run`` core-seconds; the tolerance runs in the design notes
-     - open, out of reach after three recorded attempts (design notes): 15,544 core-seconds and 2550 s
-       in the CI run of fb1f0b3 against 12,000 and 30 minutes (mismatch 8,373, tone 2,596, residue
-       2,190, model 978, model_fit 470). The comparator-context searches found other thresholds (up to
-       7 mV, or one 1 mV step), so the 40 searches of 15 stage conversions at reltol 1e-4 stay
+     - open, out of reach after four recorded attempts (design notes): 14,248 core-seconds and 2388 s
+       in the CI run of 11eb994 against 12,000 and 30 minutes (mismatch 6,835, tone 2,737, residue
+       2,246, model 954, model_fit 494)
    * - M1
      - an ideal model passes the model agreement row (settling and offsets are invisible at the read
        instant)

@@ -31,7 +31,7 @@ stage simulates that core extracted from its layout.
 
 ## Results
 
-The table gives the worst value of each row at each corner from the CI run of fb1f0b3 (clean clone,
+The table gives the worst value of each row at each corner from the CI run of 11eb994 (clean clone,
 8 cores, 2026-12-21): `signoff run signoff/shira.toml` and `signoff run signoff/ota.toml`, both
 `SIGNOFF PASS`, tabulated by `scripts/results_table.py` from their `spec/values.csv`. Every transistor
 row of the stage is simulated with the drawn OTA core (`shira_ota` with its four boosters, and
@@ -59,8 +59,8 @@ bound of 85). `doc/datasheet.md` gives every figure with its source and run; wha
 | cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | transistors | schematic |
 | boost_speed | >= 1.0 | 1.177 | 1.19 | 1.182 | 1.134 | ratio | transistors | schematic |
 | ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61 |  | dB | transistors | schematic |
-| threshold_offset | <= 60 |  | 30.5 (40 samples) |  |  | mV | transistors | schematic |
-| residue_range | <= 500 |  | 313.4 (40 samples) |  |  | mV | transistors | schematic |
+| threshold_offset | <= 60 |  | 31 (40 samples) |  |  | mV | transistors | schematic |
+| residue_range | <= 500 |  | 310.4 (40 samples) |  |  | mV | transistors | schematic |
 | sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | transistors | schematic |
 | model_agreement | <= 0.3 | 0.03206 |  |  |  | mV | model and transistors | schematic |
 | model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model | schematic |
@@ -78,8 +78,10 @@ ota_gain at ff, 1.08 V, 85 C with bcs passives: 76.47 dB against 78 (in `signoff
 
 ![Residue at typical](doc/residue_typical.png)
 
-The residue bench's 13 sweep points at typical against 2 Vin - D Vref, and their error against the
-1.0 mV row (CI run of fb1f0b3, OTA core extracted; `make plots`, `doc/plots/plots.py`).
+The residue at typical: the residue bench's 13 sweep points on transistors, the model's residue at the
+same inputs (`model_fit`) and 2 Vin - D Vref, with the transistors' error against the 1.0 mV row and
+the model's difference from them (CI run of 11eb994, OTA core extracted; `make plots`,
+`doc/plots/plots.py`).
 
 ## Layout
 
@@ -95,13 +97,13 @@ track plan. Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.
 
 ## Measures
 
-- CI (clean clone of fb1f0b3, empty HOME, 8 cores): exit 0, `SIGNOFF PASS` for `signoff/ota.toml` and
-  `signoff/shira.toml` (21 of 21 rows, 3 of 3 planted faults); 2550 s of wall time and 15,544
-  core-seconds (user and system time of every process of `.ci/run`), against a budget of 12,000 and an
-  aim of 30 minutes, which are not met (`signoff/pending`: out of reach after three attempts).
-- Core-seconds by bench in that run: mismatch 8,373 (40 samples, 209 a sample), tone 2,596, residue
-  2,190 (four corners and the comparator fault's rerun), model 978 (four corners and the model fault's
-  four), model_fit 470, startup 374, loop 148, the drawn core's `ota` bench 148, flow 99, logic 3.
+- CI (clean clone of 11eb994, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/ota.toml` and
+  `signoff/shira.toml` (21 of 21 rows, 3 of 3 planted faults), 2388 s of wall time and 14,248
+  core-seconds (user and system time of every process of `.ci/run`). The budget of 12,000
+  core-seconds and the aim of 30 minutes are not met (`signoff/pending`).
+- Core-seconds by bench in that run: mismatch 6,835 (40 samples, 171 a sample), tone 2,737, residue
+  2,246 (four corners and the comparator fault's rerun), model 954 (four corners and the model fault's
+  four), model_fit 494, startup 382, loop 154, the drawn core's `ota` bench 156, flow 116, logic 4.
 - Model parameters (`model` bench, block decks on the stage's netlist; typical, slow, slow_hot, fast):
   eps 1.63e-4, 1.04e-4, 2.55e-4, 0.97e-4; tau 1.40, 1.57, 1.83, 1.02 ns; slew 0.188, 0.183, 0.154,
   0.230 V/ns; comparator offsets -9.5/+11.5, +3.5/-2.5, -4.5/+9.5, -7.5/+13.5 mV; residue offset 0.019,

@@ -10,7 +10,7 @@ the passives against the transistors. The crossings are not part of CI.
 
 The corners are in `benches/crossings.toml`, which includes the locked `signoff/shira.limits.toml` and
 adds its own `[[corner]]` entries. signoff accepts this, and `signoff sim benches/crossings.toml BENCH
---corner NAME` judges the included rows at those corners exactly as at the sign-off ones. Because
+--corner NAME` judges the included rows at those corners as it does at the sign-off ones. Because
 `--corner` replaces each row's own list of corners, the rows that the limits file restricts to typical
 (function_typical, power) or to the slow corners (the stretch row ota_gain_slow_stretch) are printed at
 the crossings too. They are not binding there and are left out of the tables below.
@@ -137,9 +137,9 @@ Cause. The boosters hold the NMOS fold nodes at vrefn and the PMOS fold nodes at
 makes both from ibias and rppd resistors (20 uA through 34 and 26 squares, about 9 and 7 kOhm, plus
 the difference of two gate-source voltages). The level follows the resistor corner, while the Vdsat
 of the weak-inversion fold devices grows with temperature. No sign-off corner has both. slow_hot is hot
-with wcs resistors (fold node 0.140 V), and fast has bcs resistors but is cold (0.115 V). At ff_hot_lo the fold nodes sit at
-0.115 V and vdd - 0.116 V, while the fold sinks XMNA1/2 need a Vdsat of 0.152 V there and the PMOS
-sources XMP1P/N 0.163 V. Both are in triode (vds - vdsat = -0.037 V and -0.048 V, against -0.010 V and
+with wcs resistors (fold node 0.140 V), and fast has bcs resistors but is cold (0.115 V). At ff_hot_lo
+the fold nodes sit at 0.115 V and vdd - 0.116 V, while the fold sinks XMNA1/2 need a Vdsat of 0.152 V
+there and the PMOS sources XMP1P/N 0.163 V. Both are in triode (vds - vdsat = -0.037 V and -0.048 V, against -0.010 V and
 -0.026 V at slow_hot), with output conductances of 1.04 mS and 0.59 mS a side, and the boosted output
 resistance falls with them. The boosters' own loop gain is also at its lowest there (39.9 dB NMOS and
 43.9 dB PMOS, against 46.9 and 52.1 dB at ss_cold_hi). In a scratch copy of the loop deck with the NMOS
@@ -149,9 +149,9 @@ the NMOS cascode keeps only 10 mV of saturation margin, so every millivolt given
 taken from the cascodes at the swing ends.
 
 Proposed fix. Give the fold devices more Vds where they are hot. A first step was tried in a scratch
-copy of the cells (not applied to `cells/`): XRN from 34 um to 40 um and XRP from 26 um to 32 um in
-shira_bias, which raises vrefn and lowers vrefp by 17 and 21 mV at ff_hot_lo, and by 28 and 27 mV at
-slow. Its figures, on the schematic, against the same benches on the cells as they are (the residue
+copy of the cells (not applied to `cells/`). It lengthened XRN from 34 um to 40 um and XRP from 26 um
+to 32 um in shira_bias, which raises vrefn and lowers vrefp by 17 and 21 mV at ff_hot_lo, and by 28
+and 27 mV at slow. Its figures, on the schematic, against the same benches on the cells as they are (the residue
 bench not run at ff_hot_hi and typical):
 
 | figure | ff_hot_lo | ff_hot_hi | typical | slow | slow_hot | fast |
@@ -167,7 +167,7 @@ bench not run at ff_hot_hi and typical):
 | residue_error (mV), as is | 0.261 | | | 0.182 | 0.105 | 0.131 |
 | residue_error (mV), changed | 0.213 | | | 0.520 | 0.115 | 0.139 |
 
-The change meets ota_gain at ff_hot_lo, but it is the wrong lever: a resistor drop grows with the wcs
+The change meets ota_gain at ff_hot_lo, but it is the wrong lever. A resistor drop grows with the wcs
 resistors of the slow corners, where no more Vds is needed, and shrinks with the bcs resistors of
 ff_hot_lo, where it is. At slow it costs 2.2 dB of gain at the swing ends, and the first measured point
 of the residue bench (input -0.5 V, output common mode still 93 mV above vcm from the supply ramp)
@@ -175,7 +175,9 @@ reaches 0.520 mV (0.182 mV as is). In a scratch copy of the loop deck at slow wi
 at that point (vcm + 0.093 V +- 0.25 V), the high-side PMOS cascode XMP2N has vds - vdsat of -0.049 V
 as is and -0.085 V with the change. We propose in its place a reference that follows the fold
 devices' Vdsat (a replica of the fold sink at its own current density setting vrefn, and likewise for
-vrefp), and a longer warm-up in the residue bench at cold. Neither has been run.
+vrefp), and a longer warm-up in the residue bench at cold. A replica reference was run later in a
+scratch copy and not taken. It gave 80.68 dB at ff_hot_lo but lost the loop bench's operating point at
+ss_cold_hi (`doc/design-notes.md`, Range crossings). The longer warm-up has not been run.
 
 ## Other findings
 
@@ -199,6 +201,6 @@ These are not rows, but they go beyond the sign-off corners:
 
 ## Run time
 
-The 36 runs took 8229 s of processor time (user and system, as `/usr/bin/time` gives it for each
-`signoff sim`): 6517 s for the nine residue runs (656 to 846 s each), 1204 s for comp, 340 s for loop
-and 168 s for switch. With three runs side by side the target took 50 minutes.
+The 36 runs took 8229 s of processor time (user and system, as GNU `time` gives it for each
+`signoff sim`). The nine residue runs took 6517 s (656 to 846 s each), comp 1204 s, loop 340 s and
+switch 168 s. With three runs side by side the target took 50 minutes.

@@ -35,7 +35,7 @@ CMFB are drawn (`layout/ota_core.py`), and every other block is a hand-written s
 
 The benches drive each reference through 50 ohm with 20 pF of decoupling, and each phase through 50
 ohm with 100 ps edges. The power figures are from the residue bench (vdd alone, over the 26 sweep
-conversions, CI run of fb1f0b3) and exclude the references and the bias current. Only the typical
+conversions, CI run of 11eb994) and exclude the references and the bias current. Only the typical
 figure is a row.
 
 ## Timing
@@ -64,9 +64,9 @@ Each row of `signoff/shira.limits.toml` and `signoff/ota.limits.toml`, with its 
 value at each corner. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
-Every row comes from the CI run of fb1f0b3 (clean clone, 8 cores, `signoff run signoff/shira.toml`
-and `signoff run signoff/ota.toml`, their `spec/values.csv`), which ended with exit 0 and `SIGNOFF
-PASS` for both. The transistor rows' netlist is the drawn OTA core (the OTA with its four boosters, and
+Every row comes from the CI run of 11eb994 (clean clone, 8 cores, `signoff run signoff/shira.toml`
+and `signoff run signoff/ota.toml`, their `spec/values.csv`), which ended without an error and with
+`SIGNOFF PASS` for both. The transistor rows' netlist is the drawn OTA core (the OTA with its four boosters, and
 the CMFB) extracted from its layout, with capacitance and the fingers of each transistor merged, and
 every other block from its schematic with estimated wire loads ("core extracted" below, "schematic" in
 signoff's own tables). `ota_alone_gain` is the drawn core alone in the same loop bench ("layout"). The
@@ -88,8 +88,8 @@ netlist at each corner; the logic rows from Icarus, the flow rows from the stock
 | cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | core extracted |
 | boost_speed | >= 1.0 | 1.177 | 1.190 | 1.182 | 1.134 | ratio | core extracted |
 | ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61, unmet |  | dB | core extracted |
-| threshold_offset | <= 60 |  | 30.5 |  |  | mV | core extracted |
-| residue_range | <= 500 |  | 313.4 |  |  | mV | core extracted |
+| threshold_offset | <= 60 |  | 31 |  |  | mV | core extracted |
+| residue_range | <= 500 |  | 310.4 |  |  | mV | core extracted |
 | sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | core extracted |
 | model_agreement | <= 0.3 | 0.032 |  |  |  | mV | model against transistors |
 | model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model |
@@ -121,7 +121,7 @@ Other figures of the same run (core extracted, not rows): overload_error_mv 0.01
 
 ## Model parameters
 
-The real-number model takes these from block simulations at each corner (CI run of fb1f0b3). The
+The real-number model takes these from block simulations at each corner (CI run of 11eb994). The
 sampled noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
@@ -146,16 +146,16 @@ At typical the noise is 181.1 uV rms from the sampling network and 344.6 uV from
   passives: 76.47 dB against 78 on the schematic (`make crossings`, `doc/crossings.md`).
 - The bootstrapped switches' device stress exceeds vdd at clock edges, with stress_v at 1.416 V at
   fast (vdd 1.32 V). It is not fixed and not shown harmless.
-- CI exceeds its budget of 12,000 core-seconds: the CI run of fb1f0b3 took 15,544 (2550 s of wall
-  time on 8 cores), of which the 40 mismatch samples took 8,373.
+- CI exceeds its budget of 12,000 core-seconds. The CI run of 11eb994 took 14,248 (2388 s of wall
+  time on 8 cores), of which the 40 mismatch samples took 6,835.
 
 These items stand in `signoff/pending`.
 
 ## Plots
 
-Each plot below was made from the CI run of fb1f0b3 by
+Each plot below was made from the CI run of 11eb994 by
 
-    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of fb1f0b3"
+    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of 11eb994"
 
 where CLONE is the clean clone that CI ran in. The generator reads the benches' logs with the readers of the post
 scripts in `benches/post/`, and it needs matplotlib.
