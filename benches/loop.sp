@@ -106,9 +106,8 @@ Vbv tbvx tbv0 {0.8*vdd}
 Lbv tbvx xsc.tbv 1e12
 .options method=gear reltol=1e-4
 .csparam vdd={vdd}
-* No guess for the fold nodes. They follow the replica references in shira_bias, and a fixed guess
-* lost the operating point at one cold corner or another.
 .nodeset v(outp)={vcmv} v(outn)={vcmv} v(op)={vcmv} v(on)={vcmv} v(xp)=0.3 v(xn)=0.3 v(cmfb)=0.4
++ v(xota.fnp)=0.13 v(xota.fnn)=0.13 v(xota.fpp)={vdd-0.13} v(xota.fpn)={vdd-0.13}
 + v(xota.gnp)=0.5 v(xota.gnn)=0.5 v(xota.gpp)={vdd-0.6} v(xota.gpn)={vdd-0.6} v(xota.tl)=0.8
 .control
 set num_threads=1

@@ -175,9 +175,30 @@ reaches 0.520 mV (0.182 mV as is). In a scratch copy of the loop deck at slow wi
 at that point (vcm + 0.093 V +- 0.25 V), the high-side PMOS cascode XMP2N has vds - vdsat of -0.049 V
 as is and -0.085 V with the change. We propose in its place a reference that follows the fold
 devices' Vdsat (a replica of the fold sink at its own current density setting vrefn, and likewise for
-vrefp), and a longer warm-up in the residue bench at cold. A replica reference was run later in a
-scratch copy and not taken. It gave 80.68 dB at ff_hot_lo but lost the loop bench's operating point at
-ss_cold_hi (`doc/design-notes.md`, Range crossings). The longer warm-up has not been run.
+vrefp), and a longer warm-up in the residue bench at cold. The longer warm-up has not been run.
+
+A replica reference was then tried twice (`doc/design-notes.md`, Range crossings). It takes vrefn and
+vrefp from the fold nodes of the half-OTA replica in `shira_bias`, whose cascode gates come from
+self-cascode stacks on 10 uA mirrors. With the loop deck giving no guess for the fold nodes, the loop
+bench at every crossing gave these figures on the schematic (`signoff sim benches/crossings.toml
+loop`, one run for each corner):
+
+| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dc_gain_db | ota_gain >= 78 | 92.1 | 80.68 | 83.13 | 81.79 | 89.03 | 81.03 | 89.11 | 89.2 | 91.55 |
+| pm_deg | loop_pm >= 60 | 81.82 | 78.98 | 78.19 | 80.83 | 80.26 | 80.64 | 80.47 | 77.81 | 81.21 |
+| boost_pm_deg | boost_pm >= 45 | 51.16 | 60.25 | 57.91 | 60.06 | 57.09 | 60.87 | 56.38 | 55.78 | 51.23 |
+| cm_pm_deg | cm_pm >= 45 | 91.79 | 87.67 | 88.18 | 88.81 | 87.95 | 88.18 | 87.22 | 86 | 92.04 |
+| boost_speed_ratio | boost_speed >= 1.0 | 1.514 | 1.384 | 1.395 | 1.429 | 1.485 | 1.423 | 1.479 | 1.425 | 1.486 |
+| swing_gain_db |  | 91.57 | 78.16 | 82.56 | 78.75 | 88.16 | 78.33 | 88.2 | 88.32 | 91 |
+| op_ok |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| sat_margin |  | 0.3651 | 0.2932 | 0.4099 | 0.2807 | 0.2392 | 0.2646 | 0.1901 | 0.1889 | 0.4324 |
+| src_margin |  | 0.003912 | 0.01434 | 0.02321 | 0.013 | -0.004545 | 0.01297 | -0.005455 | -0.006145 | 0.00563 |
+| out_cm_err_mv |  | -8.847 | -8.314 | -8.939 | -8.98 | -7.801 | -8.561 | -7.651 | -7.838 | -8.076 |
+
+The residue bench gave error_mv 0.117 at ss_cold_hi and 0.165 at ff_hot_lo. The change is not taken,
+because in its CI run one mismatch sample and the model bench at slow gave no value. The tables above
+hold the cells as they are.
 
 ## Other findings
 

@@ -497,7 +497,27 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
     ss_pass_bcs). It also cost boost_pm at fast (46.2 against 47.18 degrees, row 45) and 1.2 dB of gain
     at slow.
   - Whether the lopsided state is a second operating point or only the solver's start was not found,
-    so the change is not taken and the row stays open.
+    so the change was not taken then.
+- Third attempt at that crossing (the same references, committed as c472b1e and reverted after its CI
+  run). The lopsided state was the solver's start. The loop deck's `.nodeset` put the fold nodes at
+  0.13 V from the rails, where the new references sit 0.10 to 0.15 V from them. With the guess at 0.12
+  and 0.10 V ss_cold_hi converged (92.10 dB) and ss_pass_bcs lost its operating point instead. With no
+  guess for the fold nodes every corner converged, and every loop row was met at the four sign-off
+  corners (on the extracted core 86.43, 89.02, 81.93 and 91.84 dB, boost_pm 46.20 degrees at fast)
+  and at the nine crossings (80.68 to 92.10 dB, `doc/crossings.md`). The residue bench gave 0.117 mV at
+  ss_cold_hi and 0.165 mV at ff_hot_lo (0.094 and 0.261 before).
+  - The CI run of c472b1e ended with spec in error. residue_error (0.090, 0.175, 0.073 and 0.163 mV)
+    and sfdr (91.31, 82.27, 84.92 and 96.79 dB) were met, but two runs gave no value.
+  - Mismatch sample 26 at slow. After conversion 4 its simulation no longer advanced, with no error
+    in its log, so the low threshold's steps read stale decisions and ran to the window's edge. The
+    post script then found no residue point at 1/12 V and failed the run, as it should. The deck
+    itself does not check that each stop was reached.
+  - The model bench at slow. Its amp deck failed at its first time point ("Timestep too small",
+    trouble with node ibias), in gear and in its trap fallback.
+  - Neither cause was found in the time left, so the references and the loop deck went back to their
+    former state and the row stays open. With the bias of c472b1e the PMOS fold sources at the cold
+    corners sat 5 to 7 mV under the loop deck's 0.1 V mark (src_margin, reported and not gated), which
+    cost 1.2 dB of gain at slow.
   - Earlier variants are kept in the record. vrefn taken straight from the self-cascode's middle node
     tracked Vdsat best but left the output CM 21 mV low at ff_hot_lo, because the replica's cascode was
     in triode when hot. A 5 uA stack gave 75.4 dB. XMRNC in 11 um fingers (ng=6) moved vrefn 17 mV
