@@ -506,7 +506,7 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   corners (on the extracted core 86.43, 89.02, 81.93 and 91.84 dB, boost_pm 46.20 degrees at fast)
   and at the nine crossings (80.68 to 92.10 dB, `doc/crossings.md`). The residue bench gave 0.117 mV at
   ss_cold_hi and 0.165 mV at ff_hot_lo (0.094 and 0.261 before).
-  - The CI run of c472b1e ended with spec in error. residue_error (0.090, 0.175, 0.073 and 0.163 mV)
+  - The CI run of c472b1e (13,956 core-seconds, 2596 s) ended with spec in error and exit 2. residue_error (0.090, 0.175, 0.073 and 0.163 mV)
     and sfdr (91.31, 82.27, 84.92 and 96.79 dB) were met, but two runs gave no value.
   - Mismatch sample 26 at slow. After conversion 4 its simulation no longer advanced, with no error
     in its log, so the low threshold's steps read stale decisions and ran to the window's edge. The
