@@ -43,7 +43,6 @@ let sweep[1] = -1/12
 let sweep[2] = 2/12
 let sweep[3] = -2/12
 let extra = vector(4)
-let c_extra = vector(4)
 let n_extra = 0
 let n_conv = 17
 let vin_now = 0
@@ -80,22 +79,26 @@ while k < n_conv - 1
     end
   end
 
-  * bounds that no conversion tested
+  * bounds that no conversion tested, converted last
   if k = 12
     if c_lo_h < 0
       let extra[n_extra] = lo_h
+      let c_lo_h = 17 + n_extra
       let n_extra = n_extra + 1
     end
     if c_hi_h < 0
       let extra[n_extra] = hi_h
+      let c_hi_h = 17 + n_extra
       let n_extra = n_extra + 1
     end
     if c_lo_l < 0
       let extra[n_extra] = lo_l
+      let c_lo_l = 17 + n_extra
       let n_extra = n_extra + 1
     end
     if c_hi_l < 0
       let extra[n_extra] = hi_l
+      let c_hi_l = 17 + n_extra
       let n_extra = n_extra + 1
     end
     let n_conv = 17 + n_extra
@@ -128,32 +131,6 @@ while k < n_conv - 1
 end
 echo "STEP $&k $&vin_now"
 
-* extra conversions take the place of the bounds they convert
-let j = 0
-while j < n_extra
-  let ce = 17 + j
-  if extra[j] = lo_h
-    if c_lo_h < 0
-      let c_lo_h = ce
-    end
-  end
-  if extra[j] = hi_h
-    if c_hi_h < 0
-      let c_hi_h = ce
-    end
-  end
-  if extra[j] = lo_l
-    if c_lo_l < 0
-      let c_lo_l = ce
-    end
-  end
-  if extra[j] = hi_l
-    if c_hi_l < 0
-      let c_hi_l = ce
-    end
-  end
-  let j = j + 1
-end
 let thr_h = (lo_h + hi_h)/2
 let thr_l = (lo_l + hi_l)/2
 echo "THRESH hi $&thr_h"

@@ -244,35 +244,22 @@ def test_loop_curve_of_the_known_deck(tmp_path):
     assert mag_db[freq.index(min(freq, key=lambda f: abs(f - 1e3)))] == pytest.approx(expected["t_db"], abs=0.5)
 
 
-def test_loop_curve_missing_file_fails(run):
-    os.remove(run / "spec/loop/slow/loop_gain.txt")
-    with pytest.raises(plots.PlotError):
-        plots.read_loop_curves(run)
-
-
-def test_loop_curve_garbled_line_fails(run):
-    edit(run / "spec/loop/typical/loop_gain.txt", " 1.0000000000e+03 ", " 1.0000000000e+03x ")
-    with pytest.raises(plots.PlotError):
-        plots.read_loop_curves(run)
-
-
-def test_loop_curve_short_line_fails(run):
+def _short_line(run):
     path = run / "spec/loop/typical/loop_gain.txt"
     lines = path.read_text().splitlines(True)
     lines[40] = " ".join(lines[40].split()[:2]) + "\n"
     path.write_text("".join(lines))
-    with pytest.raises(plots.PlotError):
-        plots.read_loop_curves(run)
 
 
-def test_loop_curve_other_columns_fail(run):
-    edit(run / "spec/loop/typical/loop_gain.txt", "loop_mag_db", "loop_mag")
-    with pytest.raises(plots.PlotError):
-        plots.read_loop_curves(run)
-
-
-def test_loop_curve_unlike_the_printed_margin_fails(run):
-    edit(run / "spec/loop/slow/run.log", "pm_deg = 7.8700000000e+01", "pm_deg = 7.9700000000e+01")
+@pytest.mark.parametrize("spoil", [
+    lambda run: os.remove(run / "spec/loop/slow/loop_gain.txt"),
+    lambda run: edit(run / "spec/loop/typical/loop_gain.txt", " 1.0000000000e+03 ", " 1.0000000000e+03x "),
+    _short_line,
+    lambda run: edit(run / "spec/loop/typical/loop_gain.txt", "loop_mag_db", "loop_mag"),
+    lambda run: edit(run / "spec/loop/slow/run.log", "pm_deg = 7.8700000000e+01", "pm_deg = 7.9700000000e+01"),
+], ids=["missing file", "garbled line", "short line", "other columns", "unlike the printed margin"])
+def test_loop_curve_spoiled_fails(run, spoil):
+    spoil(run)
     with pytest.raises(plots.PlotError):
         plots.read_loop_curves(run)
 
