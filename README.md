@@ -100,7 +100,9 @@ track plan. Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.
 - CI (clean clone of 11eb994, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/ota.toml` and
   `signoff/shira.toml` (21 of 21 rows, 3 of 3 planted faults), 2388 s of wall time and 14,248
   core-seconds (user and system time of every process of `.ci/run`). The budget of 12,000
-  core-seconds and the aim of 30 minutes are not met (`signoff/pending`).
+  core-seconds and the aim of 30 minutes are not met (`signoff/pending`). A clean-clone CI of
+  7ef2fb9, which runs the same simulations with simpler bookkeeping in the mismatch deck, ended exit
+  0 with `SIGNOFF PASS` for both, the same `values.csv`, 2651 s and 14,473 core-seconds.
 - Core-seconds by bench in that run: mismatch 6,835 (40 samples, 171 a sample), tone 2,737, residue
   2,246 (four corners and the comparator fault's rerun), model 954 (four corners and the model fault's
   four), model_fit 494, startup 382, loop 154, the drawn core's `ota` bench 156, flow 116, logic 4.

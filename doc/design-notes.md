@@ -407,6 +407,11 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   edge of its window leaves a bound that no step converted, so the deck converts that bound at the
   end. The deck's known-answer test runs it on a behavioural stand-in of the stage, with one threshold
   inside its window and one beyond it.
+- The deck's known-answer test failed twice while it was written. A stand-in stage whose comparators
+  and residue followed the input directly read the next conversion's input at the read instant,
+  because the deck steps the input at 27 ns. The stand-in now holds its input at the end of p1e, as
+  the stage does. Hard-switched behavioural sources then stopped the transient ("Timestep too small"),
+  and the deck's own log check caught it. The stand-in's decisions are now tanh steps 50 uV wide.
 - Start-up CM tail, vcmi. We tried a quarter-size vcmi decoupling cap in `shira_bias` (XCV 18u in place
   of 36u, residue bench at slow, scratch copy). vcmi settled faster, but the output CM stayed at 143,
   84, 43 and 25 mV above vcm at conversions 3 to 6 (146, 85, 43 and 25 as drawn). So vcmi does not set
