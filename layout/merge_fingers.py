@@ -33,7 +33,8 @@ def params(text):
 # which makes the whole-stage transients 1.5 times slower.
 def merge(lines):
     """Fingers that share model, gate, bulk, both ends, w, l and ng become one instance with m = their
-    count and the mean junction areas and perimeters, so the total junction is kept."""
+    count and the mean junction areas and perimeters, so the total junction is kept. A finger drawn the
+    other way round (its drain on the group's source net) gives its ad and pd to the source end."""
     groups, order, out = {}, [], []
     for line in lines:
         match = MOS.match(line.strip())
@@ -55,8 +56,11 @@ def merge(lines):
             out.append(key)
         group = groups[key]
         group["m"] += count
+        # the junction of each end goes with its own net
+        flipped = drain != group["nodes"][0]
         for j in JUNCTION:
-            group["sums"][j] += value(p.get(j, "0")) * count
+            end = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}[j] if flipped else j
+            group["sums"][end] += value(p.get(j, "0")) * count
     lines_out = []
     for item in out:
         if isinstance(item, str):
