@@ -55,12 +55,16 @@ def run_deck(tmp_path, monkeypatch, thr_hi, thr_lo):
     monkeypatch.setattr(mb, "ROOT", str(root))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    lines = mb.simulate("mismatch", str(run_dir))
+    return mb.simulate("mismatch", str(run_dir))
+
+
+def run_figures(tmp_path, monkeypatch, thr_hi, thr_lo):
+    lines = run_deck(tmp_path, monkeypatch, thr_hi, thr_lo)
     return dict(post.figures(lines, VDD)), lines
 
 
 def test_deck_finds_thresholds_and_converts_their_bounds(tmp_path, monkeypatch):
-    figures, lines = run_deck(tmp_path, monkeypatch, 0.1303, -0.1117)
+    figures, lines = run_figures(tmp_path, monkeypatch, 0.1303, -0.1117)
     assert post.thresholds(lines) == (pytest.approx(0.130), pytest.approx(-0.112))
     assert float(figures["threshold_error_mv"]) == pytest.approx(13.0)
     # -0.113 V (D = -1) gives the largest residue, 2 (-0.113) + 0.5 = 0.274 V
@@ -71,25 +75,36 @@ def test_deck_finds_thresholds_and_converts_their_bounds(tmp_path, monkeypatch):
 
 
 def test_deck_converts_an_untested_window_edge(tmp_path, monkeypatch):
-    # a high threshold beyond the window: every step decides 0, so the edge 0.189 V is converted last
-    figures, lines = run_deck(tmp_path, monkeypatch, 0.195, -0.125 + 0.0005)
+    # a high threshold just inside the window's top: every step decides 0, so the edge 0.189 V is
+    # converted last, decides 1, and the reading saturates at 63 mV, above the 60 mV row
+    figures, lines = run_figures(tmp_path, monkeypatch, 0.1885, -0.125 + 0.0005)
     assert post.thresholds(lines)[0] == pytest.approx(0.188)
     assert float(figures["threshold_error_mv"]) == pytest.approx(63.0)
-    assert float(figures["residue_peak_mv"]) == pytest.approx(378.0, abs=0.05)   # 2 x 0.189 V, D = 0
+    assert float(figures["residue_peak_mv"]) == pytest.approx(374.0, abs=0.05)   # 2 x 0.187 V, D = 0
     assert len([l for l in lines if l.startswith("STEP")]) == 18
+
+
+@pytest.mark.parametrize("thr_hi,thr_lo", [(0.200, -0.125 + 0.0005), (0.125 + 0.0005, -0.200)])
+def test_deck_fails_a_comparator_75_mv_off(tmp_path, monkeypatch, thr_hi, thr_lo):
+    # beyond the window the converted edge contradicts its bound, so no figure is given
+    lines = run_deck(tmp_path, monkeypatch, thr_hi, thr_lo)
+    with pytest.raises(sm.MeasError, match="not inside its bounds"):
+        post.figures(lines, VDD)
 
 
 def sample(k, vin, dhi, dlo, vres):
     return "SAMPLE edge %d %.9g %.9g %.9g %.9g" % (k, vin, dhi, dlo, vres)
 
 
-def points_log(hi=0.130, lo=-0.112, drop=None, shift=None):
+def points_log(hi=0.130, lo=-0.112, drop=None, shift=None, flip=None):
     rows = [(13, 1 / 12, 0, VDD), (14, -1 / 12, 0, VDD), (15, 2 / 12, VDD, VDD), (16, -2 / 12, 0, 0),
             (5, hi - 1e-3, 0, VDD), (6, hi + 1e-3, VDD, VDD), (11, lo - 1e-3, 0, 0), (12, lo + 1e-3, 0, VDD)]
     out = ["THRESH hi %g" % hi, "THRESH lo %g" % lo]
     for i, (k, vin, dh, dl) in enumerate(rows):
         if i == drop:
             continue
+        if i == flip:   # the bound's decision of the comparator it belongs to, inverted
+            dh, dl = (VDD - dh, dl) if i in (4, 5) else (dh, VDD - dl)
         if i == shift:
             vin += 2e-3
         d = (dh > VDD / 2) + (dl > VDD / 2) - 1
@@ -101,6 +116,12 @@ def test_post_known_answer():
     figures = dict(post.figures(points_log(), VDD))
     assert float(figures["threshold_error_mv"]) == pytest.approx(13.0)
     assert float(figures["residue_peak_mv"]) == pytest.approx(274.0, abs=0.01)
+
+
+@pytest.mark.parametrize("flip", [4, 5, 6, 7])
+def test_post_refuses_a_bound_that_contradicts_its_decision(flip):
+    with pytest.raises(sm.MeasError, match="not inside its bounds"):
+        post.figures(points_log(flip=flip), VDD)
 
 
 @pytest.mark.parametrize("case", [{"drop": 0}, {"drop": 5}, {"shift": 6}, {"shift": 1}])

@@ -24,6 +24,21 @@ def thresholds(lines):
     return found["hi"], found["lo"]
 
 
+def check_bounds(samples, hi, lo, vdd):
+    """Each bisection bound must have decided as the search took it: dhi 0 just below the high
+    threshold and 1 just above it, dlo likewise about the low one. A bound that no step tested is
+    converted last, so a threshold beyond its window shows here as a contradiction."""
+    for threshold, index, name in ((hi, 1, "dhi"), (lo, 2, "dlo")):
+        for offset, want in ((-1e-3, 0), (1e-3, 1)):
+            vals = [v for _, _, v in samples if abs(v[0] - (threshold + offset)) < INPUT_TOL]
+            if not vals:
+                raise sm.MeasError("no residue point at %.4f V" % (threshold + offset))
+            got = sm.logic(vals[0][index], vdd)
+            if got != want:
+                raise sm.MeasError("%s at the bound %.4f V decided %s, not %d: the threshold is not "
+                                   "inside its bounds" % (name, threshold + offset, got, want))
+
+
 def figures(lines, vdd):
     """[(name, value)] of the bench from its deck's log."""
     hi, lo = thresholds(lines)
@@ -31,9 +46,10 @@ def figures(lines, vdd):
     if len(samples) != NPOINTS:
         raise sm.MeasError("expected %d residue points, found %d" % (NPOINTS, len(samples)))
     inputs = [vals[0] for _, _, vals in samples]
-    for want in (1 / 12, -1 / 12, 2 / 12, -2 / 12, hi - 1e-3, hi + 1e-3, lo - 1e-3, lo + 1e-3):
+    for want in (1 / 12, -1 / 12, 2 / 12, -2 / 12):
         if not any(abs(v - want) < INPUT_TOL for v in inputs):
             raise sm.MeasError("no residue point at %.4f V" % want)
+    check_bounds(samples, hi, lo, vdd)
     return [("threshold_error_mv", "%.4g" % sm.worst_threshold_error_mv(hi, lo)),
             ("residue_peak_mv", "%.5g" % sm.residue_peak_mv(samples, "edge")),
             ("residue_error_mv", "%.5g" % sm.residue_figures(samples, vdd, ("edge",))["error_mv"])]
