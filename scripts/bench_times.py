@@ -54,18 +54,51 @@ def table(found):
     return lines
 
 
+# CI's budget in the unit that travels between hosts: mean runs of the residue bench of the same CI
+BUDGET_RUNS = 30
+
+
+def residue_unit(found):
+    """(mean core-seconds, count) of the residue bench's runs; every one must have recorded its time."""
+    cpus = [cpu for _, bench, _, _, cpu in found if bench == "residue"]
+    if not cpus:
+        raise ValueError("no run of the residue bench was found")
+    if None in cpus:
+        raise ValueError("%d of %d residue runs recorded no processor time" % (cpus.count(None), len(cpus)))
+    return sum(cpus) / len(cpus), len(cpus)
+
+
+def budget_line(total, found):
+    mean, count = residue_unit(found)
+    if not mean > 0:
+        raise ValueError("the residue runs recorded %r core-seconds" % mean)
+    return ("CI core-seconds %.0f = %.1f mean residue runs (mean of %d residue runs: %.0f core-seconds); "
+            "budget %d runs" % (total, total / mean, count, mean, BUDGET_RUNS))
+
+
 def main():
-    top = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
+    args = sys.argv[1:]
+    total = None
+    if len(args) >= 2 and args[-2] == "--total":
+        try:
+            total = float(args[-1])
+        except ValueError:
+            print("bench_times: --total wants core-seconds, not %r" % args[-1], file=sys.stderr)
+            sys.exit(1)
+        args = args[:-2]
+    top = args[0] if args else "build/signoff"
     try:
         found = list(runs(top))
+        if not found:
+            raise ValueError("no bench runs found under %s" % top)
+        lines = table(found)
+        if total is not None:
+            lines.append(budget_line(total, found))
     except ValueError as e:
         print("bench_times: %s" % e, file=sys.stderr)
         sys.exit(1)
-    if not found:
-        print("bench_times: no bench runs found under %s" % top, file=sys.stderr)
-        sys.exit(1)
     print("== bench times (wall from the files each run wrote, core-seconds from its cpu_seconds.txt)")
-    print("\n".join(table(found)))
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -74,3 +74,32 @@ def test_bench_times_garbled_record_fails(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "bench_times.py"), str(tmp_path / "none")],
                        capture_output=True, text=True)
     assert r.returncode != 0
+
+
+def test_budget_in_mean_residue_runs(tmp_path):
+    make_run(tmp_path, "shira", "residue", "slow", "500\n")
+    make_run(tmp_path, "shira", "residue", "fast", "300\n")
+    make_run(tmp_path, "shira", "tone", "slow", "900\n")
+    line = bt.budget_line(12000, list(bt.runs(str(tmp_path))))
+    assert "= 30.0 mean residue runs" in line
+    assert "mean of 2 residue runs: 400 core-seconds" in line
+
+
+@pytest.mark.parametrize("records", [[("tone", "900\n")], [("residue", "500\n"), ("residue", None)]])
+def test_budget_without_residue_times_fails(tmp_path, records):
+    for n, (bench, cpu) in enumerate(records):
+        make_run(tmp_path, "shira", bench, "c%d" % n, cpu)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "bench_times.py"), str(tmp_path),
+                        "--total", "1000"], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "residue" in r.stderr
+
+
+def test_budget_total_garbled_fails(tmp_path):
+    make_run(tmp_path, "shira", "residue", "slow", "500\n")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "bench_times.py"), str(tmp_path),
+                        "--total", "12 ks"], capture_output=True, text=True)
+    assert r.returncode != 0
+    ok = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "bench_times.py"), str(tmp_path),
+                         "--total", "5000"], capture_output=True, text=True)
+    assert ok.returncode == 0 and "= 10.0 mean residue runs" in ok.stdout
