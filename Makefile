@@ -37,6 +37,7 @@ DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb
 extract: layout
 	signoff extract layout/extract.toml $(DRAWN)
 	$(PYTHON) layout/merge_fingers.py $(patsubst %,build/extracted/%.spice,$(DRAWN))
+	$(PYTHON) scripts/probe_nets.py signoff/shira.toml benches/mismatch.sp 'benches/model/*.sp' signoff/ota.toml
 
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_ota.gds -rd cell=shira_ota -rd out=doc/ota_core.png
