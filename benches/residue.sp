@@ -8,6 +8,9 @@
 .param sup0 = 0 t_ramp = 5n
 
 .save vsp vsn voutp voutn vcm dhi dlo i(Vdd) vinp vinn xdut.bsp xdut.bfp xdut.bsn xdut.bfn xdut.q1 xdut.q1b
++ xdut.q2 xdut.q2b xdut.dmid xdut.dmidb
++ xdut.xsc.gv xdut.xsc.tbv xdut.xsc.bbv xdut.xsc.pv xdut.xsc.xv xdut.xsc.gfp xdut.xsc.tbfp xdut.xsc.bbfp xdut.xsc.pfp
++ xdut.xsc.xfp xdut.xsc.gfn xdut.xsc.tbfn xdut.xsc.bbfn xdut.xsc.pfn xdut.xsc.xfn
 + xdut.xswsp.g xdut.xswsp.tb xdut.xswsp.bb xdut.xswsp.p xdut.xswsp.x xdut.xswfp.g xdut.xswfp.tb xdut.xswfp.bb xdut.xswfp.p xdut.xswfp.x xdut.xswsn.g xdut.xswsn.tb xdut.xswsn.bb xdut.xswsn.p xdut.xswsn.x xdut.xswfn.g xdut.xswfn.tb xdut.xswfn.bb xdut.xswfn.p xdut.xswfn.x
 .control
 set num_threads=1
@@ -35,55 +38,52 @@ let tp1 = (n_warm + 26)*50n
 meas tran ivdd avg i(Vdd) from=$&tp0 to=$&tp1
 let power_mw = -ivdd*vdd*1e3
 print power_mw
-* stress_v, the largest voltage across any two terminals of the input switches' devices
+* stress_v, the largest voltage across any two terminals of a device of the bootstrapped input switches
+* and of the boosted switches of shira_sc, whose boost circuits are the input switch's (g, tb, bb, p, x)
+define pair(a, b) vecmax(abs(a - b))
+define boosta(g, tb, bb, p, x, ck, ckb, vd) max(max(max(pair(g, bb), pair(ckb, bb)), max(pair(ckb, 0), pair(bb, 0))), max(max(pair(g, vd), pair(g, tb)), max(pair(vd, tb), pair(p, g))))
+define boostb(g, tb, bb, p, x, ck, ckb, vd) max(max(max(pair(p, tb), pair(ck, p)), max(pair(ck, vd), pair(p, vd))), max(max(pair(ck, bb), pair(p, bb)), max(max(pair(vd, x), pair(g, x)), max(pair(ckb, x), pair(x, bb)))))
+define boost(g, tb, bb, p, x, ck, ckb, vd) max(boosta(g, tb, bb, p, x, ck, ckb, vd), boostb(g, tb, bb, p, x, ck, ckb, vd))
 let stress_v = 0
 foreach sw xswsp xswfp xswsn xswfn
-  let g = v(xdut.{$sw}.g)
-  let tb = v(xdut.{$sw}.tb)
-  let bb = v(xdut.{$sw}.bb)
-  let p = v(xdut.{$sw}.p)
-  let x = v(xdut.{$sw}.x)
-  let ck = v(xdut.q1)
-  let ckb = v(xdut.q1b)
-  let vd = v(vdd)
-  let sm = vecmax(abs(g-bb))
-  let sm = max(sm, vecmax(abs(ckb-bb)))
-  let sm = max(sm, vecmax(abs(ckb)))
-  let sm = max(sm, vecmax(abs(bb)))
-  let sm = max(sm, vecmax(abs(g-vd)))
-  let sm = max(sm, vecmax(abs(g-tb)))
-  let sm = max(sm, vecmax(abs(vd-tb)))
-  let sm = max(sm, vecmax(abs(p-g)))
-  let sm = max(sm, vecmax(abs(p-tb)))
-  let sm = max(sm, vecmax(abs(ck-p)))
-  let sm = max(sm, vecmax(abs(ck-vd)))
-  let sm = max(sm, vecmax(abs(p-vd)))
-  let sm = max(sm, vecmax(abs(ck-bb)))
-  let sm = max(sm, vecmax(abs(p-bb)))
-  let sm = max(sm, vecmax(abs(vd-x)))
-  let sm = max(sm, vecmax(abs(g-x)))
-  let sm = max(sm, vecmax(abs(ckb-x)))
-  let sm = max(sm, vecmax(abs(x-bb)))
+  let sm = boost(v(xdut.{$sw}.g), v(xdut.{$sw}.tb), v(xdut.{$sw}.bb), v(xdut.{$sw}.p), v(xdut.{$sw}.x), v(xdut.q1), v(xdut.q1b), v(vdd))
   let stress_v = max(stress_v, sm)
 end
-* main switch and XM9 terminals on the input and capacitor nets
-let sm = vecmax(abs(v(xdut.xswsp.g)-v(vinp)))
-let sm = max(sm, vecmax(abs(v(xdut.xswsp.g)-v(xdut.bsp))))
-let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.bsp))))
-let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.xswsp.bb))))
-let sm = max(sm, vecmax(abs(v(xdut.xswfp.g)-v(vinp))))
-let sm = max(sm, vecmax(abs(v(xdut.xswfp.g)-v(xdut.bfp))))
-let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.bfp))))
-let sm = max(sm, vecmax(abs(v(vinp)-v(xdut.xswfp.bb))))
-let sm = max(sm, vecmax(abs(v(xdut.xswsn.g)-v(vinn))))
-let sm = max(sm, vecmax(abs(v(xdut.xswsn.g)-v(xdut.bsn))))
-let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.bsn))))
-let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.xswsn.bb))))
-let sm = max(sm, vecmax(abs(v(xdut.xswfn.g)-v(vinn))))
-let sm = max(sm, vecmax(abs(v(xdut.xswfn.g)-v(xdut.bfn))))
-let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.bfn))))
-let sm = max(sm, vecmax(abs(v(vinn)-v(xdut.xswfn.bb))))
+* vcm DAC switches, on dmid, and the feedback switches, on q2
+let sm = boost(v(xdut.xsc.gv), v(xdut.xsc.tbv), v(xdut.xsc.bbv), v(xdut.xsc.pv), v(xdut.xsc.xv), v(xdut.dmid), v(xdut.dmidb), v(vdd))
 let stress_v = max(stress_v, sm)
+let sm = boost(v(xdut.xsc.gfp), v(xdut.xsc.tbfp), v(xdut.xsc.bbfp), v(xdut.xsc.pfp), v(xdut.xsc.xfp), v(xdut.q2), v(xdut.q2b), v(vdd))
+let stress_v = max(stress_v, sm)
+let sm = boost(v(xdut.xsc.gfn), v(xdut.xsc.tbfn), v(xdut.xsc.bbfn), v(xdut.xsc.pfn), v(xdut.xsc.xfn), v(xdut.q2), v(xdut.q2b), v(vdd))
+let stress_v = max(stress_v, sm)
+* the main devices and XM9 of each input switch on the input and capacitor nets
+foreach side sp fp sn fn
+  strcmp isp $side sp
+  strcmp isfp $side fp
+  let vin = v(vinn)
+  if $isp = 0
+    let vin = v(vinp)
+  end
+  if $isfp = 0
+    let vin = v(vinp)
+  end
+  let g = v(xdut.xsw{$side}.g)
+  let bot = v(xdut.b{$side})
+  let sm = max(max(pair(g, vin), pair(g, bot)), max(pair(vin, bot), pair(vin, v(xdut.xsw{$side}.bb))))
+  let stress_v = max(stress_v, sm)
+end
+* the main devices of the vcm and feedback switches and their XMV9, XMFP9 and XMFN9
+let sm = max(max(pair(v(xdut.xsc.gv), v(vcm)), pair(v(xdut.xsc.gv), v(xdut.bsp))), pair(v(xdut.xsc.gv), v(xdut.bsn)))
+let sm = max(sm, max(max(pair(v(vcm), v(xdut.bsp)), pair(v(vcm), v(xdut.bsn))), pair(v(vcm), v(xdut.xsc.bbv))))
+let stress_v = max(stress_v, sm)
+foreach side p n
+  let g = v(xdut.xsc.gf{$side})
+  let out = v(vout{$side})
+  let bot = v(xdut.bf{$side})
+  let sm = max(max(pair(g, out), pair(g, bot)), max(pair(out, bot), pair(out, v(xdut.xsc.bbf{$side}))))
+  let sm = max(sm, max(pair(v(xdut.q2b), out), pair(v(xdut.q2b), bot)))
+  let stress_v = max(stress_v, sm)
+end
 print stress_v
 * processor time for scripts/bench_times.py
 shell python3 $ROOT/benches/post/cpu_time.py
