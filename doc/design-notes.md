@@ -542,22 +542,6 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   - `signoff/ota.toml` now simulates the merged netlist too. Its LVS and DRC still judge the drawn
     cells.
 
-- No shunt on every node (finding N4). Both sign-off configurations had set `rshunt = 1e10`, because
-  the extracted core's operating point failed at -40 C without it. That was Magic's netlist with one
-  PSP instance a finger (390 transistors). We ran the merged netlist, which the configurations
-  simulate, without rshunt (scratch copies of the configurations, `signoff sim`).
-  - The drawn core's `ota` bench converged at all four corners through ngspice's own gmin stepping,
-    with 86.23, 90.26, 81.65 and 91.79 dB against 86.20, 90.17, 81.61 and 91.76 with rshunt. The stage
-    configuration's `loop` bench at slow gave the same figures.
-  - The unmerged netlist at slow still needed the transient fallback for the loop deck's second
-    operating point (dynamic and true gmin stepping and source stepping failed). A net reached only
-    through capacitors would fail in both netlists, since the merge changes no net, so the cause was
-    the solver's conditioning with 390 instances, not a hidden DC path.
-  - The model bench's amplify step, which had failed at its first time point with gear at fast and
-    with trap at slow, ran with gear at all four corners without rshunt (model_sndr 60.28, 60.77,
-    60.08 and 60.42 dB).
-  - rshunt is gone from `signoff/shira.toml` and `signoff/ota.toml`.
-
 ## Sign-off of the drawn core
 - `signoff/ota.toml` failed its one row with "shira_bias, shira_sc has no layout yet". The loop bench
   also needs the bias and the MDAC network, and listing them as cells with `layout = ""` makes the row
@@ -630,3 +614,20 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
     model's figures at any precision.
   - Bias slips were tried first. Each either left T nearly unchanged or met the step deck's start
     failure above.
+
+## Shunt on every node
+- Both sign-off configurations had set `rshunt = 1e10`, because
+  the extracted core's operating point failed at -40 C without it. That was Magic's netlist with one
+  PSP instance a finger (390 transistors). We ran the merged netlist, which the configurations
+  simulate, without rshunt (scratch copies of the configurations, `signoff sim`).
+  - The drawn core's `ota` bench converged at all four corners through ngspice's own gmin stepping,
+    with 86.23, 90.26, 81.65 and 91.79 dB against 86.20, 90.17, 81.61 and 91.76 with rshunt. The stage
+    configuration's `loop` bench at slow gave the same figures.
+  - The unmerged netlist at slow still needed the transient fallback for the loop deck's second
+    operating point (dynamic and true gmin stepping and source stepping failed). A net reached only
+    through capacitors would fail in both netlists, since the merge changes no net, so the cause was
+    the solver's conditioning with 390 instances, not a hidden DC path.
+  - The model bench's amplify step, which had failed at its first time point with gear at fast and
+    with trap at slow, ran with gear at all four corners without rshunt (model_sndr 60.28, 60.77,
+    60.08 and 60.42 dB).
+  - rshunt is gone from `signoff/shira.toml` and `signoff/ota.toml`.
