@@ -631,3 +631,18 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
     with trap at slow, ran with gear at all four corners without rshunt (model_sndr 60.28, 60.77,
     60.08 and 60.42 dB).
   - rshunt is gone from `signoff/shira.toml` and `signoff/ota.toml`.
+
+## Device stress of the MDAC's boosted switches
+- stress_v first covered the four input switches only. It now also covers the boost circuits of the
+  vcm DAC switches and the two feedback switches in `shira_sc`, which are the input switch's circuit
+  on other clocks. A row of `signoff/shira.toml` holds it to 1.65 V, the VGS limit of the 1.2 V
+  devices in the SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2).
+- The residue bench at fast (schematic, `signoff sim signoff/shira.toml residue --corner fast`) read
+  1.566 V, against 1.42 V from the input switches alone. A scratch copy of that run with each
+  device pair printed put it on the feedback switches' boost circuits, at 49.13 ns of the conversion,
+  just after q2 falls. XMFP9's and XMFP6b's gate-source (gfp - bbfp) reaches 1.565 V and XMFP4's
+  gate-drain (pfp - gfp) 1.554 V.
+- The cause is the sizing that mended the feedback switch that stayed on into p1. XMFP7 pulls the
+  bottom plate from the output level (up to 0.91 V at fast) to vss before the gate follows. The peak
+  grows with the output level, 1.32 V after a low residue and 1.53 to 1.57 V after a high one. It
+  stays under the 1.65 V row with 84 mV to spare, so the sizing is kept.
