@@ -97,26 +97,4 @@ XMFN13 gfn  vdd  xfn  vss sg13_lv_nmos w=2u l=0.13u
 XMFN10 xfn  q2b  bbfn vss sg13_lv_nmos w=0.5u l=0.13u
 XCBFN  tbfn bbfn cap_cmim w=11.5u l=11.5u
 
-* ESTIMATED WIRING AND BOTTOM PLATES
-* top plates, ~8 fF each
-XCPXP xp  vss cparasitic c=8f
-XCPXN xn  vss cparasitic c=8f
-* bottom plates, 7 fF of MIM to substrate and 10 fF of routes
-XCPSP bsp vss cparasitic c=17f
-XCPSN bsn vss cparasitic c=17f
-XCPFP bfp vss cparasitic c=17f
-XCPFN bfn vss cparasitic c=17f
-* outputs, ~10 fF of route
-XCPOP outp vss cparasitic c=10f
-XCPON outn vss cparasitic c=10f
-* boost nodes
-XCPTV  tbv  vss cparasitic c=4f
-XCPBV  bbv  vss cparasitic c=10f
-XCPGV  gv   vss cparasitic c=5f
-XCPTFP tbfp vss cparasitic c=4f
-XCPBFP bbfp vss cparasitic c=8f
-XCPGFP gfp  vss cparasitic c=4f
-XCPTFN tbfn vss cparasitic c=4f
-XCPBFN bbfn vss cparasitic c=8f
-XCPGFN gfn  vss cparasitic c=4f
 .ends shira_sc
