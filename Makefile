@@ -31,9 +31,10 @@ crossings:
 
 layout:
 	$${PYTHON_EXE:-python3} layout/ota_core.py
+	$${PYTHON_EXE:-python3} layout/mdac.py
 
 # extracted netlists of the drawn cells, fingers merged
-DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb
+DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb shira_sc
 extract: layout
 	signoff extract layout/extract.toml $(DRAWN)
 	$(PYTHON) layout/merge_fingers.py $(patsubst %,build/extracted/%.spice,$(DRAWN))
