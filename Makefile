@@ -42,6 +42,7 @@ extract: layout
 
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_ota.gds -rd cell=shira_ota -rd out=doc/ota_core.png
+	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_sc.gds -rd cell=shira_sc -rd out=doc/mdac.png
 
 # datasheet plots from the last signoff run
 plots:
