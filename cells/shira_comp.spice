@@ -16,13 +16,6 @@ XCrn gn brn cap_cmim w=3.15u l=3.15u
 * offsets the latch reset's kick and sets the latch input near 0.8 vdd at the decision.
 XCcp gp q2 cap_cmim w=4.2u l=4.2u
 XCcn gn q2 cap_cmim w=4.2u l=4.2u
-* estimated wiring and bottom-plate parasitics
-XPgp gp vss cparasitic c=2f
-XPgn gn vss cparasitic c=2f
-XPbip bip vss cparasitic c=4f
-XPbin bin vss cparasitic c=4f
-XPbrp brp vss cparasitic c=1f
-XPbrn brn vss cparasitic c=1f
 
 * SWITCHES
 * top plates to vdd in p2
