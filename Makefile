@@ -32,17 +32,20 @@ crossings:
 layout:
 	$${PYTHON_EXE:-python3} layout/ota_core.py
 	$${PYTHON_EXE:-python3} layout/mdac.py
+	$${PYTHON_EXE:-python3} layout/comp.py
 
-# extracted netlists of the drawn cells, fingers merged
-DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb shira_sc
+# extracted netlists of the drawn cells, fingers merged, and the decks' probes checked against them
+DRAWN := shira_ota shira_boost_n shira_boost_p shira_cmfb shira_sc shira_comp
 extract: layout
 	signoff extract layout/extract.toml $(DRAWN)
 	$(PYTHON) layout/merge_fingers.py $(patsubst %,build/extracted/%.spice,$(DRAWN))
-	$(PYTHON) scripts/probe_nets.py signoff/shira.toml benches/mismatch.sp 'benches/model/*.sp' signoff/ota.toml
+	$(PYTHON) scripts/probe_nets.py signoff/shira.toml benches/mismatch.sp 'benches/model/*.sp' signoff/ota.toml \
+	  signoff/comp.toml
 
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_ota.gds -rd cell=shira_ota -rd out=doc/ota_core.png
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_sc.gds -rd cell=shira_sc -rd out=doc/mdac.png
+	klayout -zz -r layout/render_png.py -rd gds=build/gds/shira_comp.gds -rd cell=shira_comp -rd out=doc/comp.png
 
 # datasheet plots from the last signoff run
 plots:
