@@ -646,3 +646,65 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   bottom plate from the output level (up to 0.91 V at fast) to vss before the gate follows. The peak
   grows with the output level, 1.32 V after a low residue and 1.53 to 1.57 V after a high one. It
   stays under the 1.65 V row with 84 mV to spare, so the sizing is kept.
+
+## Drawn MDAC network
+- The top-plate switch row first had its straps inside the diffusion, so xn's strap ran beside the q1e
+  gate strap. xn took 2.97 fF from q1e against 0.44 fF on xp, a differential charge at the sampling
+  edge of about a millivolt of residue. The strap order xn, vcmi, xp still left 0.54 against
+  0.37 fF, because the strap nearest the poly ends couples most. The sources and drains now go up to
+  straps ordered vcmi, xn, xp, with the gate straps below the diffusion and a second vcmi strap above
+  xp. That gives 0.375 and 0.374 fF, and 26.56 and 26.51 fF on xp and xn in all.
+- gv carried 46 fF (the schematic estimated 5 fF), because the vcm switches sat at the sides on a
+  110 um line. The DAC switches and the vcm boost circuit moved above the sampling caps, which gives
+  17.7 fF.
+- Clock tracks side by side coupled q2 to q2b by 30.7 fF and q1 to q1b by 23 fF. The bands and the
+  bus now interleave them with vdd, vss and vcm (1.5 and 0.15 fF).
+- Magic gives a transistor whose source and drain are one net the whole diffusion of that net as its
+  source area. The top-plate dummies then carry 5.02 um2 on xp and 4.25 um2 on xn, though the drawn
+  diffusion of the two nets is equal. Scratch residue runs at typical with that area made equal, and
+  swapped, put its effect at about 18 uV of offset (error_mv 0.105 against 0.109 mV). The drawing is
+  unchanged, and the extraction is simulated as Magic gives it (`signoff/pending`). The input pair's
+  dummy in the OTA core gets the same treatment on tl, where all its terminals sit, so there it does
+  nothing.
+- The drawn network adds almost nothing to the residue run. Run side by side with the schematic
+  (without its estimated wire loads), the extracted network took 193.1 against 192.0 core-seconds at
+  typical and 156.8 against 156.9 at slow, with error_mv 0.109 and 0.124 mV, and 0.196 and 0.184 mV.
+  beta fell from 0.303 to 0.297 at typical, and the OTA's gain stayed at 86.19 dB.
+
+## Drawn comparator
+- The first floorplan had one band with the units outboard and every track the full height, and it
+  gave xa 27.6 fF. The decision took 717 ps at typical and 1067 ps at slow, against 350 and 601 ps on
+  the schematic (the budget is 800 ps at slow), at about 18 ps a femtofarad on xa. The switch network
+  now sits above and the latch below, sharing only clkd and the supplies, so each track serves one
+  net, and the latch units sit on the axis under their tracks.
+- q2 ran beside bin only, which gave -16 mV of offset, because q2 falls while the bottom plates float.
+  Every clock and supply now has a track on each side of the axis (or one on it), and no clock runs
+  beside another.
+- clkd starts the regeneration, so 0.1 fF more from clkd on xb than on xa cost 9 mV. clkd now runs on
+  twin tracks 1.8 um off the axis, and the crossings are drawn below their rows, away from the reset
+  row's clkd strap.
+- The cross-coupled gates first crossed at gate levels +1 and -1, where they had other neighbours, and
+  gave -3.5 to -5 mV. They now twist at the axis (an M2 jog one side, an M3 Z the other, alternating
+  by row). A free level between the twisted straps saved 47 ps.
+- Single vss and vdd tracks put vss straps beside na in four rows and vdd beside nb in one. That
+  0.14 fF imbalance cost 3 mV, and the rails beside clkd made 19 of its 32 fF. Twin supply rails now
+  run at the band's edges.
+- The kit's cmim PCell insets TopMetal1 by up to 0.315 um on small caps, so a plate bar at the MIM's
+  base failed TM1.a. The bar now starts 0.35 um up.
+- Without mismatch the extracted comparator's thresholds moved outward by up to 8 mV at typical and
+  fast and inward by 2 mV at slow (117.55/-120.48 mV against 110.47/-111.45 mV at typical). The
+  extracted devices with every wiring cap removed already gave 116.82/-115.60 mV, so the drawn
+  junctions move it, not the wiring. The offset, (thr_hi + thr_lo)/2, is -1.5 to -0.4 mV. With the
+  finger merge that keeps each end's junction (finding N5), the comp bench on the extraction gives
+  117.31/-120.00, 124.39/-124.88, 119.51/-121.46 and 117.80/-120.97 mV at typical, slow, slow_hot and
+  fast (threshold_error_mv 7.69, 0.61, 5.49 and 7.20); the merge of before had moved them by up to
+  0.5 mV (the pair's drain na had 1.325 um2 of junction in place of 0.95).
+- The comparator bench's operating point no longer needs rshunt. Its sources now ramp from zero as
+  the stage decks' do, so the operating point is the zero solution, and the thresholds at typical
+  came out as before (110.47 and -111.45 mV).
+- The decision time at slow on the extraction is 788.1 ps against the 800 ps budget (600.6 ps on the
+  schematic), and 957.5 ps to the dhi and dlo pins (`benches/comp_timing.sp`). The margin is thin and
+  is recorded, not gated.
+- The drawn comparator adds nothing measurable to the residue run. The residue bench at typical with
+  the MDAC network extracted took 192.7 core-seconds with the comparators extracted and 206.0 with
+  them as schematic, run side by side (error_mv 0.096 and 0.103 mV).
