@@ -47,13 +47,31 @@ let n_extra = 0
 let n_conv = 17
 let vin_now = 0
 let k = 0
-stop when time = 27n
+* STOPS
+* ngspice takes a time point up to a few tens of fs short of a breakpoint for the breakpoint itself,
+* and "stop when time = t" then never fires (the run goes on to its end with the input unchanged).
+* Each stop is therefore "time > t", deleted once it has fired, and the deck checks where it stopped.
+* The six .save entries hold debug numbers 1 to 6, so the stops count from 7.
+let stop_id = 7
+let tnext = 27n
+stop when time > 27n
 tran 0.1n 1050n 0 0.5n
 
 while k < n_conv - 1
-  * stopped at k*50 ns + 27 ns: the decision of conversion k is on dhi, dlo
+  * stopped just after k*50 ns + 27 ns: the decision of conversion k is on dhi, dlo
   echo "STEP $&k $&vin_now"
   let n = length(time)
+  let t_stop = time[n-1]
+  if t_stop gt tnext + 1n
+    echo "Error: the stop at $&tnext s was missed (the run is at $&t_stop s)"
+    break
+  end
+  if t_stop lt tnext
+    echo "Error: the run stopped at $&t_stop s, before $&tnext s"
+    break
+  end
+  delete $&stop_id
+  let stop_id = stop_id + 1
   let dh = v(dhi)[n-1]
   let dl = v(dlo)[n-1]
   if k >= 1
@@ -126,10 +144,18 @@ while k < n_conv - 1
   if k = n_conv - 1
     let tnext = k*50n + 49n
   end
-  stop when time = $&tnext
+  stop when time > $&tnext
   resume
 end
 echo "STEP $&k $&vin_now"
+let n = length(time)
+let t_stop = time[n-1]
+if t_stop gt tnext + 1n
+  echo "Error: the stop at $&tnext s was missed (the run is at $&t_stop s)"
+end
+if t_stop lt tnext
+  echo "Error: the run stopped at $&t_stop s, before $&tnext s"
+end
 
 let thr_h = (lo_h + hi_h)/2
 let thr_l = (lo_l + hi_l)/2
