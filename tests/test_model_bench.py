@@ -235,43 +235,47 @@ def test_an_ideal_model_misses_the_early_instants(tmp_path):
         assert early_fitted < 0.7 * early_ideal
 
 
-def _fake_amp(monkeypatch, tmp_path, outcomes):
-    """shm.simulate stubbed: each call pops the next outcome (an exception text, or None for a run)."""
+def test_amp_failure_is_not_retried(monkeypatch, tmp_path):
     calls = []
-    os.makedirs(tmp_path / "amp", exist_ok=True)
 
-    def simulate(name, run_dir, control=None):
-        calls.append(control)
-        (tmp_path / "amp" / "amp.log").write_text("log\n")
-        text = outcomes.pop(0)
-        if text is not None:
-            raise MeasError(text)
-        return ["LOOP t 1"], str(tmp_path / "amp"), 1.0
+    def simulate(name, run_dir):
+        calls.append(name)
+        raise MeasError("amp.sp failed (exit 0): Timestep too small; time = 3.6e-18")
 
     monkeypatch.setattr(shm, "simulate", simulate)
-    return calls
-
-
-def test_amp_step_falls_back_to_trap_only_on_a_timestep_failure(monkeypatch, tmp_path):
-    calls = _fake_amp(monkeypatch, tmp_path, ["amp.sp failed (exit 0): Timestep too small; time = 3.6e-18", None])
-    lines, folder, seconds, method = shm.amp_run(str(tmp_path))
-    assert method == "trap" and calls == [".csparam step_trap = 0", ".csparam step_trap = 1"]
-    assert (tmp_path / "amp" / "amp.gear.log").exists()
-
-
-def test_amp_step_takes_gear_when_it_runs(monkeypatch, tmp_path):
-    calls = _fake_amp(monkeypatch, tmp_path, [None])
-    assert shm.amp_run(str(tmp_path))[3] == "gear" and calls == [".csparam step_trap = 0"]
-
-
-@pytest.mark.parametrize("outcomes", [
-    ["amp.sp failed (exit 1): no such vector"],                              # another failure: no retry
-    ["amp.sp failed: Timestep too small", "amp.sp failed: Timestep too small"],  # both methods fail
-])
-def test_amp_step_failures_raise(monkeypatch, tmp_path, outcomes):
-    _fake_amp(monkeypatch, tmp_path, list(outcomes))
     with pytest.raises(MeasError):
-        shm.amp_run(str(tmp_path))
+        shm.block_parameters(str(tmp_path), 1.2)
+    assert calls == ["amp"]
+
+
+def test_amp_deck_names_one_method():
+    with open(os.path.join(ROOT, "benches", "model", "amp.sp")) as f:
+        deck = f.read().lower()
+    assert deck.count("method=") == 1 and "method=%s" % shm.STEP_METHOD in deck
+
+
+def _dc_path(tmp_path, analysis):
+    """The amp deck's dc_path in series with 1 kOhm, driven by 1 V (AC 1) at its far end: the log."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    with open(os.path.join(ROOT, "benches", "model", "amp.sp")) as f:
+        deck = f.read()
+    start = deck.index(".subckt dc_path")
+    cell = deck[start:deck.index(".ends dc_path", start) + len(".ends dc_path")]
+    (tmp_path / "path.sp").write_text("dc path test\n%s\nV1 a 0 dc 1 ac 1\nX1 a b dc_path\nR1 b 0 1k\n"
+                                      ".control\n%s\n.endc\n.end\n" % (cell, analysis))
+    done = subprocess.run(["ngspice", "-b", "path.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def test_dc_path_is_a_short_at_dc_and_1e12_h_in_ac(tmp_path):
+    log = _dc_path(tmp_path, "op\nlet drop = v(a) - v(b)\nprint drop\nac lin 1 1k 1k\n"
+                             "let z = mag((v(a) - v(b))/(v(b)/1k))\nprint z")
+    drop = float(log.split("drop =")[1].split()[0])
+    z = float(log.split("z =")[1].split()[0])
+    assert abs(drop) < 1e-9
+    # 2 pi 1 kHz 1e12 H
+    assert z == pytest.approx(2 * math.pi * 1e3 * 1e12, rel=0.01)
 
 
 def test_residue_offset_settling_is_relative_only_for_large_offsets():

@@ -1,8 +1,6 @@
 * SHIRA model deck: eps, tau, sr and the amplify-phase noise of the MDAC network in p2
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-* step_trap, written by benches/model/shira_model.py in the run folder
-.include step_method.sp
 .param vcmv={vdd/2}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -65,30 +63,34 @@ XLPN outn vss cparasitic c=200f
 
 * BENCH-ONLY DC PATHS
 * OTA inputs and CMFB node as in the loop deck, boot caps at 0.8 vdd
-* 1e12 H for the AC runs and 1e6 H for the transient, whose first time point fails at 1e12 H
-.param l_dc = 1e12
+* Each path is a 1e12 H inductor made of two 1 mS transconductors and a 1e6 F capacitor. An L
+* element in series with an ideal source stamps L/h (about 1e20 at the first time point) beside
+* that source's unit entries, and the linear solve then lost the step's first point at one corner or
+* another. Here the large term is the capacitor's own diagonal.
+.subckt dc_path a b
+Gin 0 y a b 1m
+Cy y 0 1e6
+Gout a b y 0 1m
+.ends dc_path
 Exp xfp vcmi outp vcm 1
 Exn xfn vcmi outn vcm 1
-Lxp xfp xp {l_dc}
-Lxn xfn xn {l_dc}
+XLxp xfp xp dc_path
+XLxn xfn xn dc_path
 Ec1 cm1 vbcm outp vcm 0.5
 Ec2 cm2 cm1 outn vcm 0.5
-Lcf cm2 cmfb {l_dc}
+XLcf cm2 cmfb dc_path
 Ebfp tbfp0 0 xsc.bbfp 0 1
 Vbfp tbfpx tbfp0 {0.8*vdd}
-Lbfp tbfpx xsc.tbfp {l_dc}
+XLbfp tbfpx xsc.tbfp dc_path
 Ebfn tbfn0 0 xsc.bbfn 0 1
 Vbfn tbfnx tbfn0 {0.8*vdd}
-Lbfn tbfnx xsc.tbfn {l_dc}
+XLbfn tbfnx xsc.tbfn dc_path
 Ebv tbv0 0 xsc.bbv 0 1
 Vbv tbvx tbv0 {0.8*vdd}
-Lbv tbvx xsc.tbv {l_dc}
+XLbv tbvx xsc.tbv dc_path
 
 .options method=gear reltol=1e-4
 .csparam vdd={vdd}
-.nodeset v(outp)={vcmv} v(outn)={vcmv} v(xp)=0.3 v(xn)=0.3 v(cmfb)=0.4
-+ v(xota.fnp)=0.13 v(xota.fnn)=0.13 v(xota.fpp)={vdd-0.13} v(xota.fpn)={vdd-0.13}
-+ v(xota.gnp)=0.5 v(xota.gnn)=0.5 v(xota.gpp)={vdd-0.6} v(xota.gpn)={vdd-0.6} v(xota.tl)=0.8
 .control
 set num_threads=1
 set wr_singlescale
@@ -129,16 +131,7 @@ setplot previous
 wrdata amp_noise.txt onoise_spectrum
 
 * residue step
-alterparam l_dc = 1e6
-reset
 save outp outn
-* trap where gear's first time point fails (timestep too small), gear elsewhere
-* At typical, where both run, they agree on tau and sr within 0.03%.
-if step_trap > 0
-  option method=trap
-else
-  option method=gear
-end
 tran 5p 25n 0 20p
 let vres = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - vdd/2

@@ -62,18 +62,16 @@ def run(command, cwd, log):
     return lines, seconds
 
 
-def simulate(name, run_dir, control=None):
+def simulate(name, run_dir):
     """Run benches/model/NAME.sp in its own folder under run_dir: (its log's lines, its folder,
-    its processor time). control: netlist lines for the folder's step_method.sp, which the deck includes."""
+    its processor time)."""
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(key):
             raise MeasError("%s is not set" % key)
     folder = os.path.join(run_dir, name)
     os.makedirs(folder, exist_ok=True)
-    if control is not None:
-        with open(os.path.join(folder, "step_method.sp"), "w") as f:
-            f.write("* written by benches/model/shira_model.py\n" + control + "\n")
-    lines, seconds = run(["ngspice", "-b", os.path.join(HERE, name + ".sp")], folder,
+    # stdout line-buffered, so that ngspice's notes on stderr can't split a printed line
+    lines, seconds = run(["stdbuf", "-oL", "ngspice", "-b", os.path.join(HERE, name + ".sp")], folder,
                          os.path.join(folder, name + ".log"))
     return lines, folder, seconds
 
@@ -308,29 +306,15 @@ def codes_of(lines, count):
 
 # BLOCK DECKS
 
-STEP_METHODS = ("gear", "trap")
-
-
-def amp_run(run_dir):
-    """benches/model/amp.sp with its step integrated by gear, or by trap where gear's first time point
-    fails (the failed run's log is kept as amp.gear.log): (lines, folder, processor seconds, method).
-    Any other failure, or both methods failing, raises."""
-    for method in STEP_METHODS:
-        try:
-            lines, folder, seconds = simulate("amp", run_dir, ".csparam step_trap = %d" % (method == "trap"))
-        except MeasError as error:
-            if "Timestep too small" not in str(error) or method == STEP_METHODS[-1]:
-                raise
-            folder = os.path.join(run_dir, "amp")
-            os.replace(os.path.join(folder, "amp.log"), os.path.join(folder, "amp.%s.log" % method))
-            continue
-        return lines, folder, seconds, method
+# the integration method of every analysis of benches/model/amp.sp (its .options line); a failed run is
+# never retried with another
+STEP_METHOD = "gear"
 
 
 def block_parameters(run_dir, vdd, with_noise=True):
     """Run the block decks at this corner: (parameters, details, {deck: processor seconds})."""
     seconds = {}
-    amp, amp_dir, seconds["amp"], method = amp_run(run_dir)
+    amp, amp_dir, seconds["amp"] = simulate("amp", run_dir)
     loop = record(amp, "LOOP")
     loop_gain, beta, loop_fc, out_err = need(loop, "LOOP", "t", "beta", "loop_fc_hz", "out_err_mv")
     if out_err > 20:
@@ -340,7 +324,7 @@ def block_parameters(run_dir, vdd, with_noise=True):
     wave = read_columns(os.path.join(amp_dir, "step.txt"))
     sr, tau, v_final, size = step_fit(wave[:, 0], wave[:, 1], t_step_ns * 1e-9)
     params = {"eps": eps_of(loop_gain), "tau_ns": tau, "sr_v_per_ns": sr}
-    details = {"loop_gain": loop_gain, "beta": beta, "loop_fc_hz": loop_fc, "step_v": size, "step_method": method}
+    details = {"loop_gain": loop_gain, "beta": beta, "loop_fc_hz": loop_fc, "step_v": size, "step_method": STEP_METHOD}
 
     comp, _, seconds["comp_thr"] = simulate("comp_thr", run_dir)
     params["off_hi"], params["off_lo"] = offsets(comp)
