@@ -2,7 +2,8 @@
 * with the next stage's sampling network as load. Prints beta, T and the OTA's own gain A = T/beta below
 * the dominant pole (dc_gain_db), the differential loop (pm_deg, probes in antiphase), the CM loop
 * (cm_pm_deg, probes in phase), the four boost loops (boost_pm_deg, boost_speed_ratio), the gain with the
-* outputs held at +-0.25 V per side (swing_gain_db) and the OTA unity-gain frequency with its load.
+* outputs held at +-0.25 V per side (swing_gain_db), vds - vdsat there of the low side's NMOS sink and
+* cascode and the high side's PMOS source and cascode, and the OTA unity-gain frequency with its load.
 * Main loops: Middlebrook/Tian double injection (0 V source and 0 A current source at the OTA outputs,
 * two AC runs): Tv = -v(ota side)/v(network side), Ti = Iinj/i(probe) - 1, T = (Tv Ti - 1)/(Tv + Ti + 2).
 * Boost loops (inside shira_ota, no break possible): return ratio of each booster's transconductance from
@@ -16,7 +17,7 @@
 * The boosted switches' boot caps of shira_sc are held at 0.8 vdd (their charge-shared level) the same way.
 * Operating-point check, printed before the AC runs: op_ok = 1 when both outputs are within 20 mV of vcm
 * and every cascode (and the tail) has vds above 0.1 V (sat_margin, the least of them; src_margin reports
-* the fold current sources, which the boosters hold at ~0.13 V by design). When op_ok = 0 the deck sets
+* the fold current sources, which the boosters hold near their own Vdsat by design). When op_ok = 0 the deck sets
 * dc_gain_db, pm_deg and swing_gain_db to 0, so the run fails its rows.
 * Load per side: the next stage's Cs and Cf (0.5 pF cap_cmim each) through ~150 Ohm rppd (its bootstrapped
 * switches) to its top plates at 0.3 V, plus 0.2 pF (cparasitic) of comparators and wiring.
@@ -104,10 +105,30 @@ Lbfn tbfnx xsc.tbfn 1e12
 Ebv tbv0 0 xsc.bbv 0 1
 Vbv tbvx tbv0 {0.8*vdd}
 Lbv tbvx xsc.tbv 1e12
+* --- saturation probes: copies of the low side's NMOS sink (XMNA1) and cascode (XMN2P) and the high
+* --- side's PMOS source (XMP1N) and cascode (XMP2N), sizes as in shira_ota, each terminal held by an
+* --- E-source at its device's node voltage. Their vdss is the Vdsat of the device they copy. The
+* --- extracted netlist renumbers its devices, so the devices' own operating points can't be read by name.
+Eqsd qsd 0 xota.fnp 0 1
+Eqsg qsg 0 vbcm 0 1
+XQS qsd qsg 0 0 sg13_lv_nmos w=600u l=1u ng=60
+Eqcd qcd 0 outp 0 1
+Eqcg qcg 0 xota.gnp 0 1
+Eqcs qcs 0 xota.fnp 0 1
+XQC qcd qcg qcs 0 sg13_lv_nmos w=120u l=0.3u ng=12
+Eqdd qdd 0 vdd 0 1
+Eqpd qpd 0 xota.fpn 0 1
+Eqpg qpg 0 vbp 0 1
+XQP qpd qpg qdd qdd sg13_lv_pmos w=250u l=0.3u ng=25
+Eqqd qqd 0 outn 0 1
+Eqqg qqg 0 xota.gpn 0 1
+Eqqs qqs 0 xota.fpn 0 1
+XQQ qqd qqg qqs qdd sg13_lv_pmos w=140u l=0.2u ng=14
 .options method=gear reltol=1e-4
 .csparam vdd={vdd}
+* A guess for the signal path alone. The bias lines and the fold nodes get none, as the fold nodes
+* follow the replica references of shira_bias.
 .nodeset v(outp)={vcmv} v(outn)={vcmv} v(op)={vcmv} v(on)={vcmv} v(xp)=0.3 v(xn)=0.3 v(cmfb)=0.4
-+ v(xota.fnp)=0.13 v(xota.fnn)=0.13 v(xota.fpp)={vdd-0.13} v(xota.fpn)={vdd-0.13}
 + v(xota.gnp)=0.5 v(xota.gnn)=0.5 v(xota.gpp)={vdd-0.6} v(xota.gpn)={vdd-0.6} v(xota.tl)=0.8
 .control
 set num_threads=1
@@ -132,7 +153,7 @@ let m5 = v(xota.fnp) - vdsat_max
 let m6 = v(vdd) - v(xota.fpp) - vdsat_max
 let m7 = v(vdd) - v(xota.tl) - vdsat_max
 * every cascode and the tail must be saturated (margin above 0); the fold sources, whose drains the
-* boosters hold at ~0.13 V by design, are reported (src_margin) and not gated
+* boosters hold near their own Vdsat by design, are reported (src_margin) and not gated
 let mv = vector(5)
 let mv[0] = m1
 let mv[1] = m2
@@ -277,6 +298,17 @@ alter vswp dc=0.25
 alter vswn dc=-0.25
 op
 echo "swing: outp $&v(outp) outn $&v(outn)"
+* vds - vdsat at the swing point: the DC feedback puts outp at the bottom (low side) and outn at the top
+let swing_sink_margin = v(xota.fnp) - @n.xqs.nsg13_lv_nmos[vdss]
+let swing_cascode_margin = v(outp) - v(xota.fnp) - @n.xqc.nsg13_lv_nmos[vdss]
+let swing_psource_margin = v(vdd) - v(xota.fpn) - abs(@n.xqp.nsg13_lv_pmos[vdss])
+let swing_pcascode_margin = v(xota.fpn) - v(outn) - abs(@n.xqq.nsg13_lv_pmos[vdss])
+let qs_vdss = @n.xqs.nsg13_lv_nmos[vdss]
+let qc_vdss = @n.xqc.nsg13_lv_nmos[vdss]
+let qp_vdss = @n.xqp.nsg13_lv_pmos[vdss]
+let qq_vdss = @n.xqq.nsg13_lv_pmos[vdss]
+echo "swing: fnp $&v(xota.fnp) fpn $&v(xota.fpn) vdsat sink $&qs_vdss cascode $&qc_vdss psource $&qp_vdss pcascode $&qq_vdss"
+print swing_sink_margin swing_cascode_margin swing_psource_margin swing_pcascode_margin
 alter vpp acmag=1
 alter vpn acmag=-1
 ac lin 2 1k 1.1k
