@@ -17,9 +17,11 @@ XM5  out vbpb f1   vdd  sg13_lv_pmos w=8u l=0.2u ng=1
 XM6  d2  vbpb f2   vdd  sg13_lv_pmos w=8u l=0.2u ng=1
 * cascoded NMOS mirror load
 * The diode side d2 is on the ref side, so the booster inverts from in to out.
-* mirror L=0.5 W=4 for 2.5 uA/um, saturated at 0.2 V
-XM7  m1  d2   vss  vss  sg13_lv_nmos w=4u l=0.5u ng=1
-XM8  m2  d2   vss  vss  sg13_lv_nmos w=4u l=0.5u ng=1
+* mirror at 2.5 uA/um, saturated at 0.2 V
+* L=0.3 rather than 0.5 at the same W/L: its pole moves up 2.8 times, for 2.7 deg more boost phase
+* margin at fast on the extracted core
+XM7  m1  d2   vss  vss  sg13_lv_nmos w=2.4u l=0.3u ng=1
+XM8  m2  d2   vss  vss  sg13_lv_nmos w=2.4u l=0.3u ng=1
 * mirror cascodes, gm*ro ~18 hot
 XM9  out vbnb m1   vss  sg13_lv_nmos w=6u l=0.5u ng=1
 XM10 d2  vbnb m2   vss  sg13_lv_nmos w=6u l=0.5u ng=1

@@ -42,8 +42,8 @@ def booster(layout, name, pins_low):
                    nmos(1, 0.5, "t", "f2", "ref", -1), nmos(1, 0.5, "t", "f1", "in", 1)]),
                  ("nmos", 6, ["m1", "m2", "out", "d2"],
                   [nmos(1, 0.5, "m1", "out", "vbnb", 1), nmos(1, 0.5, "m2", "d2", "vbnb", 1)]),
-                 ("nmos", 4, ["vss", "m1", "m2"],
-                  [nmos(1, 0.5, "vss", "m1", "d2", 1), nmos(1, 0.5, "vss", "m2", "d2", 1)]),
+                 ("nmos", 2.4, ["vss", "m1", "m2"],
+                  [nmos(1, 0.3, "vss", "m1", "d2", 1), nmos(1, 0.3, "vss", "m2", "d2", 1)]),
                  ("nmos", 19, ["vss", "t"], [nmos(1, 1, "vss", "t", "vbn", 1)])]
         plate = "vdd"
     block = Block(d, upper, lower, 8.0, 0.0, "vdd", "vss", strap=0.5)  # tens of uA: one via a strip will do
