@@ -18,10 +18,27 @@ let hold = 4
 let nmax = 25
 let right = 0
 let k = 0
-stop when time = 48.5n
+* STOPS
+* "stop when time = t" can miss a breakpoint that ngspice lands a few fs short of, and the run then
+* goes on to its end. Each stop is "time > t", deleted once it has fired, and checked. The six .save
+* entries hold debug numbers 1 to 6, so the stops count from 7.
+let stop_id = 7
+let tnext = 48.5n
+stop when time > 48.5n
 tran 0.1n 1250n 0 0.5n uic
 while k < nmax
-  * stopped 0.1 ns after the read instant of conversion k
+  * stopped just after 48.5 ns of conversion k, 0.1 ns past its read instant
+  let t_stop = time[length(time) - 1]
+  if t_stop gt tnext + 1n
+    echo "Error: the stop at $&tnext s was missed (the run is at $&t_stop s)"
+    break
+  end
+  if t_stop lt tnext
+    echo "Error: the run stopped at $&t_stop s, before $&tnext s"
+    break
+  end
+  delete $&stop_id
+  let stop_id = stop_id + 1
   let vind = v(vsp) - v(vsn)
   let vres = v(voutp) - v(voutn)
   let ts = k*50n + 23.4n
@@ -69,7 +86,7 @@ while k < nmax
   end
   let k = k + 1
   let tnext = k*50n + 48.5n
-  stop when time = $&tnext
+  stop when time > $&tnext
   resume
 end
 * processor time for scripts/bench_times.py
