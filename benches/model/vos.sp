@@ -5,8 +5,9 @@
 * tolerances of the residue bench
 .option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
-* five conversions, as at slow the fourth still moved 1.8 mV from the third
-.csparam n_conv = 5
+* six conversions, as at slow the fifth still moved 0.11 mV from the fourth once the MDAC network
+* and the comparators were drawn (the start-up tail halves each conversion)
+.csparam n_conv = 6
 .param sup0 = 0 t_ramp = 5n
 Vsp vsp 0 pwl(0 0 {t_ramp} {vcm_in})
 Vsn vsn 0 pwl(0 0 {t_ramp} {vcm_in})

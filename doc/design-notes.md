@@ -577,6 +577,11 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   2 mV, so the deck keeps the 24 ns p1 and shortens only the opening p2.
 - The residue offset deck had not settled at slow after 4 conversions (1.89, then 0.107 mV), and the
   bench's check wants the last two within 0.1 mV. The deck now takes 5 conversions (0.107, 0.057 mV).
+  With the MDAC network and the comparators drawn, the fifth conversion at slow still moved 0.112 mV
+  (0.217, then 0.106 mV), against 0.043 mV with those cells as schematic, and the bench stopped. The
+  start-up tail halves each conversion on both netlists, and the drawn cells convert more of it into
+  the differential residue. The deck now takes 6 conversions (0.106, 0.047 mV, model_sndr 60.75 dB at
+  slow).
 - Sampled noise, as an estimate from `.noise`. Sampling gives 181 uV at the residue at typical (kT/C of
   1 pF gives 182 uV there). The amplify phase gives 345 uV, about twice the plan's, mostly flicker
   noise integrated from 1 kHz. The model's SNDR is still 60.3 dB at typical.
