@@ -26,7 +26,7 @@ block:
 	signoff sim benches/blocks.toml $(B) --corner $(CORNER)
 
 CROSSINGS := ss_cold_hi,ff_hot_lo,ff_hot_hi,sf_hot_lo,sf_cold_lo,fs_hot_lo,fs_cold_lo,ss_pass_bcs,ff_pass_wcs
-crossings:
+crossings: extract
 	signoff sim benches/crossings.toml loop comp switch residue --corner $(CROSSINGS) -j $(or $(JOBS),$(shell nproc)) --out build/crossings
 
 layout:

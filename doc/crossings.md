@@ -29,199 +29,141 @@ the crossings too. They are not binding there and are left out of the tables bel
 
 One command runs the `loop`, `comp`, `switch` and `residue` benches at every corner above, one
 ngspice a core, and leaves every run's deck and log under `build/crossings/` with signoff's table of
-figures and row verdicts in `build/crossings/spec/table.md`:
+row verdicts in `build/crossings/spec/table.md`:
 
-    make crossings JOBS=3
+    make crossings JOBS=4
 
-The figures below were made by one `signoff sim benches/crossings.toml BENCH --corner NAME` run for
-each bench and corner, which is what the target runs.
+The configuration simulates the drawn cells (the OTA core, the MDAC network and the comparator) from
+their merged extraction, as `signoff/shira.toml` does, and every other block from its schematic. It
+also holds the device-voltage row of `signoff/shira.toml` (switch_stress, 1.65 V). At the crossings the
+`comp` bench runs the comparator's timing deck, which repeats the threshold bisection, so every
+comparator figure stays under one bench name.
 
 ## Results
 
-Every figure is from the schematic (transistors and kit passives with estimated wire loads). The
-residue and loop rows are judged by signoff against the included limits, and a missed row is in bold.
-The last column gives the range of the same figures at the four sign-off corners: the residue and
-loop rows and the residue bench's other figures from the CI run of 945349b, and the rest from the
-same benches run once at those corners (`benches/blocks.toml` for comp and switch,
-`benches/crossings.toml` for loop). The residue runs at the crossings used the residue bench with
-every source ramped from zero, which is newer than that of the CI run. Each run's log and deck are in
-`build/crossings/`.
-
-Every binding row is met at every crossing except ota_gain at ff_hot_lo. Each block works at every
-crossing: no wrong decision, no missed sweep point, every operating-point check passed.
+The tables below come from one `make crossings JOBS=4` run of the circuits of commit 252ac38 (the
+extracted netlists of `make extract`), tabulated by `scripts/crossings_tables.py build/crossings`
+from each run's printed figures. signoff judged the included rows there, and every binding row is met
+at every crossing. Each block works at every crossing: no wrong decision, no missed sweep point,
+every operating-point check passed. The figures at the four sign-off corners are those of CI, in the
+README and the datasheet.
 
 ### Residue bench (whole stage)
 
-| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs | sign-off corners |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| error_mv | residue_error <= 1.0 | 0.094 | 0.261 | 0.337 | 0.096 | 0.16 | 0.196 | 0.061 | 0.213 | 0.089 | 0.073 to 0.184 |
-| missed_points | function <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| overload_error_mv |  | 0.01994 | 0.02974 | 0.02393 | 0.02704 | 0.03181 | 0.02417 | 0.02654 | 0.04169 | 0.01599 | 0.065 or less |
-| overload_missed |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |  |
-| out_cm_mv |  | 116.9 | 10 | 13.66 | 20.03 | 55.71 | 14.88 | 67.22 | 83.84 | 21.81 |  |
-| power_mw |  | 1.806 | 1.514 | 1.918 | 1.466 | 1.446 | 1.461 | 1.432 | 1.438 | 1.837 | 1.639 (typical) |
-| stress_v |  | 1.452 | 1.16 | 1.406 | 1.171 | 1.195 | 1.179 | 1.198 | 1.214 | 1.422 | 1.19 to 1.42 |
+| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_mv | residue_error <= 1.0 | 0.264 | 0.189 | 0.241 | 0.149 | 0.166 | 0.149 | 0.103 | 0.214 | 0.094 |
+| missed_points | function <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| overload_error_mv |  | 0.05273 | 0.06485 | 0.03853 | 0.07513 | 0.082 | 0.0608 | 0.06842 | 0.1309 | 0.03746 |
+| overload_missed |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| out_cm_mv |  | 89 | 7.293 | 6.878 | 15.26 | 54.67 | 10.84 | 52.46 | 70.89 | 20.08 |
+| power_mw |  | 1.844 | 1.568 | 1.997 | 1.508 | 1.473 | 1.501 | 1.457 | 1.472 | 1.876 |
+| stress_v | switch_stress <= 1.65 | 1.489 | 1.22 | 1.491 | 1.218 | 1.214 | 1.228 | 1.222 | 1.216 | 1.49 |
 
 ### Loop bench
 
-| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs | sign-off corners |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| dc_gain_db | ota_gain >= 78 | 92.93 | **76.47 missed** | 78.19 | 79.83 | 89.92 | 79.12 | 90.13 | 89.31 | 92.59 | 81.65 to 91.83 |
-| pm_deg | loop_pm >= 60 | 81.95 | 77.03 | 76.09 | 79.25 | 80.2 | 79.3 | 80.37 | 77.2 | 81.48 | 78.42 to 80.98 |
-| boost_pm_deg | boost_pm >= 45 | 50.35 | 63.19 | 61.41 | 58.7 | 52.54 | 61.81 | 53.46 | 52.4 | 50.46 | 51.56 to 58.46 |
-| cm_pm_deg | cm_pm >= 45 | 92.56 | 86.49 | 87 | 87.53 | 88.31 | 87.13 | 87.34 | 87.62 | 92.23 | 87.06 to 90.67 |
-| boost_speed_ratio | boost_speed >= 1.0 | 1.349 | 1.268 | 1.27 | 1.338 | 1.322 | 1.333 | 1.315 | 1.27 | 1.454 | 1.288 to 1.375 |
-| swing_gain_db |  | 92.43 | 74.86 | 77.81 | 77.76 | 89 | 77.06 | 89.15 | 88.46 | 92.08 | 79.07 to 91.3 |
-| op_ok |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| sat_margin |  | 0.344 | 0.2644 | 0.3813 | 0.2515 | 0.2163 | 0.2033 | 0.1687 | 0.1665 | 0.4069 | 0.1231 to 0.429 |
-| src_margin |  | 0.018 | -0.04764 | -0.04579 | -0.0384 | 0.003268 | -0.03611 | 0.005323 | -0.004846 | 0.01489 | -0.02644 to 0.01657 |
-| out_err_mv |  | 4.627 | 12.76 | 16.23 | 4.608 | 3.267 | 8.851 | 3.582 | 2.06 | 6.026 | 1.868 to 6.674 |
-| out_cm_err_mv |  | -4.627 | -12.76 | -16.23 | -4.608 | -3.267 | -8.851 | -3.582 | -2.06 | -6.026 | -6.674 to -1.868 |
-| beta |  | 0.281 | 0.2732 | 0.2602 | 0.3041 | 0.2694 | 0.3117 | 0.2735 | 0.271 | 0.2662 | 0.2499 to 0.3159 |
-| t_db |  | 81.91 | 65.2 | 66.49 | 69.49 | 78.53 | 68.99 | 78.87 | 77.97 | 81.09 | 71.64 to 79.79 |
-| ugf_mhz |  | 414.1 | 272.9 | 289.1 | 262.6 | 410.2 | 259.2 | 410 | 422.1 | 412.3 | 260.5 to 442.2 |
-| loop_ugf_mhz |  | 142.9 | 99.32 | 105.3 | 98.14 | 141.4 | 98.39 | 142.6 | 153.5 | 136.8 | 97.07 to 152.8 |
-| cm_t_db |  | 68.59 | 30.2 | 25.62 | 48.96 | 62.86 | 42.13 | 58.67 | 64.74 | 51.93 | 48.76 to 67.71 |
-| ota_ua |  | 1009 | 1042 | 1080 | 1006 | 987.7 | 1002 | 977.4 | 982 | 1027 | 954.7 to 1054 |
-| idd_ua |  | 1585 | 1610 | 1657 | 1568 | 1547 | 1564 | 1536 | 1530 | 1607 | 1521 to 1617 |
+| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dc_gain_db | ota_gain >= 78 | 92.34 | 80.74 | 83.13 | 82.01 | 89.37 | 81.27 | 89.46 | 89.56 | 91.76 |
+| pm_deg | loop_pm >= 60 | 80.11 | 77.62 | 76.7 | 79.27 | 78.49 | 79.16 | 78.71 | 75.8 | 79.9 |
+| boost_pm_deg | boost_pm >= 45 | 47.01 | 62.15 | 58.6 | 62.73 | 52.86 | 61.67 | 52.42 | 51.31 | 48.45 |
+| cm_pm_deg | cm_pm >= 45 | 90.99 | 87.08 | 87.73 | 88.01 | 86.99 | 87.43 | 86.28 | 86.53 | 91.55 |
+| boost_speed_ratio | boost_speed >= 1.0 | 1.329 | 1.199 | 1.203 | 1.25 | 1.264 | 1.24 | 1.266 | 1.24 | 1.325 |
+| swing_gain_db |  | 91.76 | 78.01 | 82.54 | 78.74 | 88.43 | 78.35 | 88.49 | 88.6 | 91.17 |
+| swing_sink_margin |  | 0.01908 | -0.01286 | -0.01089 | -0.0007428 | 0.01588 | -0.007436 | 0.01477 | 0.01742 | 0.01505 |
+| swing_cascode_margin |  | 0.1754 | -0.01041 | 0.1086 | -0.02029 | 0.05605 | -0.01452 | 0.0559 | 0.05589 | 0.1763 |
+| swing_psource_margin |  | 0.0009895 | -0.03503 | -0.02549 | -0.03501 | -0.01042 | -0.03457 | -0.01027 | -0.01068 | 0.00024 |
+| swing_pcascode_margin |  | 0.1797 | -0.003961 | 0.108 | -0.0003453 | 0.06297 | 0.001004 | 0.06591 | 0.06765 | 0.1728 |
+| op_ok |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| sat_margin |  | 0.3652 | 0.2929 | 0.4096 | 0.2809 | 0.2393 | 0.265 | 0.1902 | 0.189 | 0.4326 |
+| src_margin |  | 0.01725 | 0.02833 | 0.03819 | 0.02715 | 0.007716 | 0.0271 | 0.006849 | 0.006186 | 0.01865 |
+| out_cm_err_mv |  | -8.967 | -8.802 | -9.425 | -9.309 | -7.922 | -9.032 | -7.764 | -7.942 | -8.248 |
+| beta |  | 0.2997 | 0.2722 | 0.2605 | 0.299 | 0.287 | 0.3072 | 0.2909 | 0.2787 | 0.2903 |
+| t_db |  | 81.87 | 69.44 | 71.45 | 71.53 | 78.53 | 71.01 | 78.73 | 78.46 | 81.01 |
+| ugf_mhz |  | 367 | 282.4 | 300.3 | 263 | 367.7 | 256.1 | 366.4 | 388 | 362.8 |
+| loop_ugf_mhz |  | 139.4 | 102.3 | 108.6 | 98.1 | 137.7 | 97.65 | 138.3 | 148.5 | 133.9 |
+| cm_t_db |  | 67.21 | 36.83 | 33.34 | 52.52 | 62.6 | 45.53 | 57.96 | 64.48 | 51.51 |
+| idd_ua |  | 1588 | 1663 | 1720 | 1610 | 1558 | 1599 | 1543 | 1559 | 1607 |
 
-### Comparator bench (comp)
-
-| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs | sign-off corners |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| thr_hi_mv |  | 112.4 | 116.1 | 120.7 | 116.1 | 120.2 | 115.1 | 113.6 | 127.6 | 115.4 | 113.2 to 128.5 |
-| thr_lo_mv |  | -116.8 | -111.7 | -115.4 | -114.9 | -123.4 | -114.9 | -117.1 | -121.5 | -117.6 | -123.2 to -114.6 |
-| threshold_error_mv |  | 12.57 | 13.31 | 9.643 | 10.13 | 4.761 | 10.13 | 11.35 | 3.54 | 9.643 | 3.539 to 11.84 |
-| wrong_decisions |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| delay_ps |  | 325 | 417.4 | 301.2 | 479.6 | 462.6 | 471.1 | 459.5 | 597.3 | 243.7 | 244.9 to 590.5 |
-| dout_ps |  | 436.3 | 526.3 | 378.6 | 626.5 | 608.3 | 619.2 | 601 | 757 | 319.2 | 317.4 to 766.5 |
-| dac_delay_ps |  | 656.2 | 633.3 | 458.5 | 800.8 | 801.1 | 847.6 | 840 | 989.2 | 455.7 | 428.3 to 1070 |
-| bbm_ps |  | 80.1 | 68.3 | 42.9 | 84.6 | 97.1 | 106.5 | 118.1 | 144.6 | 45.6 | 47.4 to 145 |
-| q2gate_ps |  | 298.1 | 286 | 202.3 | 370 | 374.7 | 384.7 | 386.7 | 462.3 | 204.1 | 189.4 to 499.3 |
-| kick_fc |  | 0.712 | 0.9555 | 1.322 | 0.7856 | 0.4266 | 0.6661 | 0.5428 | 0.4611 | 1.062 | 0.4407 to 1.155 |
-| static_ua |  | 0.008126 | 0.4623 | 0.5837 | 0.1524 | 0.01827 | 0.1093 | 0.01096 | 0.07703 | 0.04937 | 0.03014 to 0.1648 |
-| edge_ps |  | 82.77 | 82.26 | 63.67 | 100.2 | 93.61 | 113.3 | 104.9 | 112.3 | 60.89 | 55.41 to 135.4 |
-| skew_ps |  | 45.93 | 46.11 | 32.74 | 55.36 | 56.49 | 63.83 | 63.16 | 73.34 | 31.89 | 30.58 to 77.32 |
-| gate_max_v |  | 1.414 | 1.148 | 1.401 | 1.15 | 1.155 | 1.154 | 1.159 | 1.161 | 1.405 | 1.158 to 1.402 |
-
-### Switch bench
-
-| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs | sign-off corners |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ron_ohm |  | 69.81 | 102.3 | 73.3 | 119.2 | 116.8 | 106.6 | 102 | 130.1 | 61.6 | 63.23 to 126 |
-| ron_or_ohm |  | 71.16 | 104.4 | 74.2 | 122.1 | 120.5 | 108.9 | 104.9 | 134.6 | 62.55 | 64.27 to 129.2 |
-| ron_lo_ohm |  | 57.65 | 84.18 | 65.03 | 94.16 | 86.15 | 86.76 | 77.76 | 93.4 | 53.04 | 53.91 to 98.85 |
-| ron_mid_ohm |  | 63.42 | 92.66 | 69 | 105.8 | 100.2 | 96.03 | 88.94 | 110 | 57.14 | 58.35 to 111.4 |
-| ron_hi_ohm |  | 69.81 | 102.3 | 73.3 | 119.2 | 116.8 | 106.6 | 102 | 130.1 | 61.6 | 63.23 to 126 |
-| stress_v |  | 1.42 | 1.161 | 1.408 | 1.156 | 1.181 | 1.184 | 1.18 | 1.196 | 1.416 | 1.166 to 1.415 |
-| gate_off_v |  | 0.04481 | 0.1251 | 0.04064 | 0.8126 | 0.7845 | 0.2528 | 0.2029 | 0.7885 | 0.03088 | 0.02547 to 1.006 |
-| off_err_mv |  | 2.5e-06 | 2.1e-05 | 5.5e-05 | 1.8e-05 | 7.1e-06 | 1.3e-05 | 2.8e-06 | 8.8e-06 | 2.5e-05 | 4.4e-06 to 2.3e-05 |
-| boot_vgs_hi_v |  | 1.22 | 0.9893 | 1.205 | 0.9991 | 0.9959 | 0.9938 | 0.9909 | 0.9877 | 1.217 | 0.9993 to 1.203 |
-| boot_vgs_lo_v |  | 1.199 | 0.9667 | 1.182 | 0.9775 | 0.9746 | 0.972 | 0.9696 | 0.9659 | 1.197 | 0.9783 to 1.181 |
-| fbron_ohm |  | 103.7 | 154.3 | 114.7 | 174.3 | 169 | 157.9 | 149.7 | 192.4 | 92.22 | 95.74 to 183.6 |
-| fb_ron_hi_ohm |  | 95.89 | 128.5 | 94.59 | 148.2 | 147.8 | 142.7 | 140 | 180.7 | 79.45 | 81.81 to 170.7 |
-| fb_ron_mid_ohm |  | 97.64 | 137.2 | 100.2 | 156.8 | 155.2 | 147.1 | 140.7 | 178.2 | 83.71 | 86.01 to 172.3 |
-| fb_ron_lo_ohm |  | 89.35 | 131.1 | 101.3 | 145.8 | 134.5 | 134.5 | 121.5 | 148.1 | 81.75 | 83.59 to 153.4 |
-| vcm_ron_ohm |  | 103.7 | 154.3 | 114.7 | 174.3 | 169 | 157.9 | 149.7 | 192.4 | 92.22 | 95.74 to 183.6 |
-| fb_gate_off_v |  | 5.2e-04 | 8.0e-04 | 2.1e-04 | 0.002137 | 0.001281 | 0.002069 | 0.00119 | 0.001721 | 1.6e-04 | 4.4e-05 to 0.00424 |
-
-## Open: OTA gain at ff_hot_lo
-
-The only binding row missed at a crossing is ota_gain at ff_hot_lo (ff, 1.08 V, 85 C, bcs passives),
-76.47 dB against 78 dB. ff_hot_hi meets it with 0.19 dB to spare (78.19 dB), and the hot skewed corners
-are at 79.1 and 79.8 dB, all below the 81.65 dB of slow_hot, the lowest sign-off corner. The stage still
-works there. The residue bench at ff_hot_lo gives 0.261 mV and no missed point, and 0.337 mV at
-ff_hot_hi, the largest residue errors of all corners.
-
-Cause. The boosters hold the NMOS fold nodes at vrefn and the PMOS fold nodes at vrefp, and shira_bias
-makes both from ibias and rppd resistors (20 uA through 34 and 26 squares, about 9 and 7 kOhm, plus
-the difference of two gate-source voltages). The level follows the resistor corner, while the Vdsat
-of the weak-inversion fold devices grows with temperature. No sign-off corner has both. slow_hot is hot
-with wcs resistors (fold node 0.140 V), and fast has bcs resistors but is cold (0.115 V). At ff_hot_lo
-the fold nodes sit at 0.115 V and vdd - 0.116 V, while the fold sinks XMNA1/2 need a Vdsat of 0.152 V
-there and the PMOS sources XMP1P/N 0.163 V. Both are in triode (vds - vdsat = -0.037 V and -0.048 V, against -0.010 V and
--0.026 V at slow_hot), with output conductances of 1.04 mS and 0.59 mS a side, and the boosted output
-resistance falls with them. The boosters' own loop gain is also at its lowest there (39.9 dB NMOS and
-43.9 dB PMOS, against 46.9 and 52.1 dB at ss_cold_hi). In a scratch copy of the loop deck with the NMOS
-fold nodes raised by an ideal 20 mV and 40 mV, the output conductance of XMNA1 fell to 0.70 mS and
-0.53 mS. The same copy shows the limit of any such fix at this corner. With the output at vcm - 0.25 V
-the NMOS cascode keeps only 10 mV of saturation margin, so every millivolt given to the fold sinks is
-taken from the cascodes at the swing ends.
-
-Proposed fix. Give the fold devices more Vds where they are hot. A first step was tried in a scratch
-copy of the cells (not applied to `cells/`). It lengthened XRN from 34 um to 40 um and XRP from 26 um
-to 32 um in shira_bias, which raises vrefn and lowers vrefp by 17 and 21 mV at ff_hot_lo, and by 28
-and 27 mV at slow. Its figures, on the schematic, against the same benches on the cells as they are (the residue
-bench not run at ff_hot_hi and typical):
-
-| figure | ff_hot_lo | ff_hot_hi | typical | slow | slow_hot | fast |
-|---|---|---|---|---|---|---|
-| ota_gain (dB), as is | 76.47 | 78.19 | 86.24 | 90.26 | 81.65 | 91.83 |
-| ota_gain (dB), changed | 79.56 | 81.20 | 87.80 | 89.49 | 83.32 | 92.73 |
-| swing_gain_db, as is | 74.86 | 77.81 | 85.56 | 89.15 | 79.07 | 91.30 |
-| swing_gain_db, changed | 77.29 | 80.82 | 87.04 | 86.91 | 78.65 | 92.22 |
-| boost_pm (deg), as is | 63.19 | 61.41 | 55.17 | 53.25 | 58.46 | 51.56 |
-| boost_pm (deg), changed | 60.64 | 58.12 | 55.83 | 54.80 | 59.68 | 49.59 |
-| beta, as is | 0.273 | 0.260 | 0.289 | 0.285 | 0.316 | 0.250 |
-| beta, changed | 0.246 | 0.235 | 0.274 | 0.286 | 0.302 | 0.239 |
-| residue_error (mV), as is | 0.261 | | | 0.182 | 0.105 | 0.131 |
-| residue_error (mV), changed | 0.213 | | | 0.520 | 0.115 | 0.139 |
-
-The change meets ota_gain at ff_hot_lo, but it is the wrong lever. A resistor drop grows with the wcs
-resistors of the slow corners, where no more Vds is needed, and shrinks with the bcs resistors of
-ff_hot_lo, where it is. At slow it costs 2.2 dB of gain at the swing ends, and the first measured point
-of the residue bench (input -0.5 V, output common mode still 93 mV above vcm from the supply ramp)
-reaches 0.520 mV (0.182 mV as is). In a scratch copy of the loop deck at slow with the outputs held
-at that point (vcm + 0.093 V +- 0.25 V), the high-side PMOS cascode XMP2N has vds - vdsat of -0.049 V
-as is and -0.085 V with the change. We propose in its place a reference that follows the fold
-devices' Vdsat (a replica of the fold sink at its own current density setting vrefn, and likewise for
-vrefp), and a longer warm-up in the residue bench at cold. The longer warm-up has not been run.
-
-A replica reference was then tried twice (`doc/design-notes.md`, Range crossings). It takes vrefn and
-vrefp from the fold nodes of the half-OTA replica in `shira_bias`, whose cascode gates come from
-self-cascode stacks on 10 uA mirrors. With the loop deck giving no guess for the fold nodes, the loop
-bench at every crossing gave these figures on the schematic (`signoff sim benches/crossings.toml
-loop`, one run for each corner):
+### Comparator bench (the timing deck, `benches/comp_timing.sp`)
 
 | figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dc_gain_db | ota_gain >= 78 | 92.1 | 80.68 | 83.13 | 81.79 | 89.03 | 81.03 | 89.11 | 89.2 | 91.55 |
-| pm_deg | loop_pm >= 60 | 81.82 | 78.98 | 78.19 | 80.83 | 80.26 | 80.64 | 80.47 | 77.81 | 81.21 |
-| boost_pm_deg | boost_pm >= 45 | 51.16 | 60.25 | 57.91 | 60.06 | 57.09 | 60.87 | 56.38 | 55.78 | 51.23 |
-| cm_pm_deg | cm_pm >= 45 | 91.79 | 87.67 | 88.18 | 88.81 | 87.95 | 88.18 | 87.22 | 86 | 92.04 |
-| boost_speed_ratio | boost_speed >= 1.0 | 1.514 | 1.384 | 1.395 | 1.429 | 1.485 | 1.423 | 1.479 | 1.425 | 1.486 |
-| swing_gain_db |  | 91.57 | 78.16 | 82.56 | 78.75 | 88.16 | 78.33 | 88.2 | 88.32 | 91 |
-| op_ok |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| sat_margin |  | 0.3651 | 0.2932 | 0.4099 | 0.2807 | 0.2392 | 0.2646 | 0.1901 | 0.1889 | 0.4324 |
-| src_margin |  | 0.003912 | 0.01434 | 0.02321 | 0.013 | -0.004545 | 0.01297 | -0.005455 | -0.006145 | 0.00563 |
-| out_cm_err_mv |  | -8.847 | -8.314 | -8.939 | -8.98 | -7.801 | -8.561 | -7.651 | -7.838 | -8.076 |
+| thr_hi_mv |  | 117.8 | 115.8 | 116.1 | 117.6 | 122.4 | 117.8 | 118.8 | 124.1 | 118.3 |
+| thr_lo_mv |  | -118.8 | -122.9 | -127.1 | -121.9 | -123.2 | -121.2 | -119.8 | -124.6 | -121.2 |
+| threshold_error_mv |  | 7.202 | 9.155 | 8.911 | 7.446 | 2.563 | 7.202 | 6.225 | 0.855 | 6.713 |
+| wrong_decisions |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| delay_ps |  | 439.2 | 460.5 | 331.5 | 599.7 | 613.2 | 594.7 | 594.1 | 793.2 | 286.3 |
+| dout_ps |  | 546.1 | 589.3 | 422.2 | 737.9 | 748.9 | 738.6 | 733.5 | 955.1 | 361.9 |
+| dac_delay_ps |  | 656.2 | 633.3 | 458.5 | 800.8 | 801.1 | 847.6 | 840.4 | 989.3 | 455.7 |
+| bbm_ps |  | 79.6 | 68.3 | 42.8 | 84.6 | 96.8 | 106.4 | 118.3 | 144.8 | 45.8 |
+| q2gate_ps |  | 301.3 | 288.8 | 204 | 373.9 | 379.5 | 388.4 | 391.8 | 469 | 205.9 |
+| kick_fc |  | 1.085 | 0.5786 | 0.3232 | 0.8239 | 1.008 | 0.784 | 1.009 | 1.003 | 0.6301 |
+| static_ua |  | 0.01191 | 0.4658 | 0.5854 | 0.1579 | 0.02244 | 0.1142 | 0.01516 | 0.2063 | 0.05292 |
+| edge_ps |  | 96.62 | 94.63 | 72.63 | 113 | 104.6 | 133 | 122.4 | 131 | 70.07 |
+| skew_ps |  | 50.6 | 50.33 | 35.68 | 60.78 | 61.53 | 70.67 | 69.51 | 80.7 | 34.7 |
+| gate_max_v |  | 1.418 | 1.153 | 1.405 | 1.153 | 1.158 | 1.157 | 1.162 | 1.163 | 1.41 |
 
-The residue bench gave error_mv 0.117 at ss_cold_hi and 0.165 at ff_hot_lo. The change is not taken,
-because in its CI run one mismatch sample and the model bench at slow gave no value. The tables above
-hold the cells as they are.
+### Switch bench
+
+| figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ron_ohm |  | 69.81 | 102.3 | 73.3 | 119.2 | 116.8 | 106.6 | 102 | 130 | 61.6 |
+| ron_or_ohm |  | 71.17 | 104.4 | 74.21 | 122.1 | 120.5 | 108.9 | 104.9 | 134.6 | 62.55 |
+| ron_lo_ohm |  | 57.66 | 84.18 | 65.03 | 94.16 | 86.14 | 86.76 | 77.76 | 93.39 | 53.04 |
+| ron_mid_ohm |  | 63.43 | 92.66 | 69 | 105.7 | 100.1 | 96.02 | 88.94 | 110 | 57.14 |
+| ron_hi_ohm |  | 69.81 | 102.3 | 73.3 | 119.2 | 116.8 | 106.6 | 102 | 130 | 61.6 |
+| stress_v |  | 1.42 | 1.161 | 1.408 | 1.156 | 1.181 | 1.184 | 1.18 | 1.196 | 1.416 |
+| gate_off_v |  | 0.04481 | 0.1249 | 0.04065 | 0.812 | 0.7848 | 0.2548 | 0.2016 | 0.789 | 0.0309 |
+| off_err_mv |  | 2.717e-06 | 2.072e-05 | 5.559e-05 | 1.75e-05 | 7.093e-06 | 1.262e-05 | 2.749e-06 | 9.033e-06 | 2.518e-05 |
+| boot_vgs_hi_v |  | 1.219 | 0.9893 | 1.205 | 0.9992 | 0.996 | 0.9938 | 0.9909 | 0.9877 | 1.217 |
+| boot_vgs_lo_v |  | 1.199 | 0.9667 | 1.182 | 0.9775 | 0.9747 | 0.9721 | 0.9696 | 0.966 | 1.197 |
+| fbron_ohm |  | 115.4 | 172.1 | 124.1 | 198 | 200 | 175.8 | 172.5 | 242.1 | 98.96 |
+| fb_ron_hi_ohm |  | 107.1 | 143.2 | 101.8 | 168.1 | 174.3 | 159.8 | 162.7 | 228.9 | 85.27 |
+| fb_ron_mid_ohm |  | 108.1 | 151.3 | 107 | 176.5 | 182.1 | 162.7 | 161.1 | 221.3 | 89.31 |
+| fb_ron_lo_ohm |  | 96.96 | 141.6 | 107.1 | 160.2 | 152 | 145.4 | 134.4 | 173.6 | 86.25 |
+| vcm_ron_ohm |  | 115.4 | 172.1 | 124.1 | 198 | 200 | 175.8 | 172.5 | 242.1 | 98.96 |
+| fb_gate_off_v |  | 0.0009854 | 0.001611 | 0.0004044 | 0.004341 | 0.002778 | 0.003847 | 0.002322 | 0.004044 | 0.0002806 |
+
+## OTA gain at ff_hot_lo
+
+Until this run the one binding row missed at a crossing was ota_gain at ff_hot_lo (ff, 1.08 V, 85 C,
+bcs passives), 76.47 dB on the schematic against 78 dB. The boosters hold the fold nodes at vrefn and
+vrefp, which `shira_bias` then made from ibias through rppd, so the level followed the resistor corner
+while the weak-inversion fold devices' Vdsat grows with temperature. No sign-off corner is both hot
+and bcs. The references now come from the fold nodes of the half-OTA replica in `shira_bias`, whose
+cascode gates come from self-cascode stacks, so the fold nodes follow the fold devices' Vdsat (vrefn
+0.118 to 0.123 V cold and 0.137 to 0.150 V hot). The earlier attempts and the two failures that
+stopped the first try of this reference in CI are in `doc/design-notes.md` (Range crossings).
+
+The loop bench now gives 80.74 dB at ff_hot_lo on the extracted core. The swing margins of the table
+(`swing_sink_margin` and the three after it, vds - vdsat at the swing point: the low side's NMOS sink
+and cascode, the high side's PMOS source and cascode) show the hot, low-supply corners with every
+fold device at its saturation edge, as finding N3 expects. swing_gain_db there is 78.0 to 78.7 dB
+(74.9 to 77.8 dB before), and at the cold corners 88.4 to 91.8 dB, 0.5 to 0.8 dB below the old
+reference, which sat higher when cold (`signoff/pending`).
 
 ## Other findings
 
 These are not rows, but they go beyond the sign-off corners:
-- stress_v of the bootstrapped switches reaches 1.452 V at ss_cold_hi in the residue bench (1.42 V at
-  fast in the CI run) and 1.420 V in the switch bench (1.415 V at fast). The largest terms in the
-  switch bench are those of XM5 and XM6a (1.418 V and 1.420 V), the two devices driven by the clock ck.
-  The cause was not traced further here. It belongs with the open stress item of the sign-off corners.
-- The comparators' latch inputs reach 1.414 V at ss_cold_hi (gate_max_v, vdd + 94 mV), against
-  vdd + 82 mV at fast, the same open item as at the sign-off corners.
+- stress_v reaches 1.491 V at ff_hot_hi and 1.489 V at ss_cold_hi in the residue bench, under the
+  1.65 V row. With the MDAC's boosted switches in the figure, the feedback switches' boost circuits
+  set it at the high supply (see the design notes). The switch bench, which holds the input switch
+  alone, gives 1.42 V at ss_cold_hi.
+- The comparators' latch inputs reach 1.418 V at ss_cold_hi (gate_max_v, vdd + 98 mV).
+- The comparator's decision takes 793 ps at ss_pass_bcs, against the plan's 0.8 ns at slow for 10 mV
+  of overdrive, on the extracted comparator (601 ps on the schematic at slow).
+- The drawn MDAC network raised the boosted feedback and vcm switches' on-resistance, to 242 Ohm at
+  ss_pass_bcs (192 Ohm on the schematic with its estimated loads), as the extracted gate nets take
+  more of the boot caps' charge. The residue error there is 0.214 mV.
 - At the cold corners the first measured conversions still carry the output common mode of the
-  supply ramp (out_cm_mv 117 mV at ss_cold_hi, 84 mV at ss_pass_bcs, 67 mV at fs_cold_lo). The residue
-  error stays within 0.1 to 0.2 mV there, but the warm-up margin of the residue bench is thin at cold.
-- The common-mode loop's low-frequency gain falls to 25.6 dB at ff_hot_hi and 30.2 dB at ff_hot_lo
-  (48.8 dB or more at the sign-off corners), and the output common mode in the loop bench sits 16 mV
-  and 13 mV below vcm there. cm_pm is met (86.5 deg or more). The fold devices in triode lower the
-  common-mode output resistance as they do the differential one.
-- At ss_pass_bcs the bootstrapped switch has its highest on-resistance (130 Ohm, 134.6 Ohm over-range)
-  and the feedback and vcm switches theirs (192 Ohm), as the bcs boot caps give the least gate boost.
-  The residue there is 0.213 mV.
+  supply ramp (out_cm_mv 89 mV at ss_cold_hi, 71 mV at ss_pass_bcs). The residue error stays within
+  0.1 to 0.27 mV there, but the warm-up margin of the residue bench is thin at cold.
+- The common-mode loop's low-frequency gain falls to 33.3 dB at ff_hot_hi and 36.8 dB at ff_hot_lo
+  (cm_pm is met, 86.3 deg or more).
 
 ## Run time
 
-The 36 runs took 8229 s of processor time (user and system, as GNU `time` gives it for each
-`signoff sim`). The nine residue runs took 6517 s (656 to 846 s each), comp 1204 s, loop 340 s and
-switch 168 s. With three runs side by side the target took 50 minutes.
+The 36 runs took 2,687 core-seconds by their own records (residue 1,964, comp 520, loop 203; the switch
+deck records none) and 22 minutes with four runs side by side, on a host where a residue run at typical
+takes about 200 core-seconds.
