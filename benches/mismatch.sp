@@ -3,8 +3,9 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/shira_stage.spice
 .include $ROOT/benches/stage_sources.sp
-* reltol 2e-4 moved a threshold by one bisection step
-.option method=gear reltol=1e-4
+* reltol 2e-4 with chgtol 3e-14 runs 1.5x faster than reltol 1e-4 and found 22 of 24 thresholds
+* (12 samples at slow) equal, the other two one and two 2 mV steps apart
+.option method=gear reltol=2e-4 chgtol=3e-14
 .csparam vdd = {vdd}
 .param sup0 = 0 t_ramp = 5n
 
@@ -26,7 +27,8 @@ Vsnd vsn vsnc dc 0
 set num_threads=1
 
 * conversion 0 warm-up, 1-6 high threshold, 7-12 low threshold, 13-16 sweep points, then any
-* bisection bound that is a window edge (a threshold at the edge of its window)
+* bisection bound that is a window edge (a threshold at the edge of its window) or that conversion 1
+* or 2 tested
 * windows +-64 mV about +-125 mV in six steps: 2 mV bounds, so the found threshold +-1 mV are the
 * bounds, each converted by the search itself
 let lo_h = 0.061
@@ -97,14 +99,15 @@ while k < n_conv - 1
     end
   end
 
-  * bounds that no conversion tested, converted last
+  * Bounds that no conversion tested are converted last, and so are those of conversions 1 and 2,
+  * whose residue still carries the start-up tail (100 mV and more at slow for D = +-1).
   if k = 12
-    if c_lo_h < 0
+    if c_lo_h < 3
       let extra[n_extra] = lo_h
       let c_lo_h = 17 + n_extra
       let n_extra = n_extra + 1
     end
-    if c_hi_h < 0
+    if c_hi_h < 3
       let extra[n_extra] = hi_h
       let c_hi_h = 17 + n_extra
       let n_extra = n_extra + 1

@@ -84,6 +84,17 @@ def test_deck_converts_an_untested_window_edge(tmp_path, monkeypatch):
     assert len([l for l in lines if l.startswith("STEP")]) == 18
 
 
+def test_deck_converts_again_a_bound_of_the_first_conversions(tmp_path, monkeypatch):
+    # 0.1245 V: conversion 1 at 0.125 V decides 1, every later step 0, so 0.125 V stays a bound and is
+    # converted again at the end, where the start-up tail has gone
+    figures, lines = run_figures(tmp_path, monkeypatch, 0.1245, -0.1117)
+    assert post.thresholds(lines)[0] == pytest.approx(0.124)
+    steps = [l for l in lines if l.startswith("STEP")]
+    assert len(steps) == 18
+    bound = [l for l in lines if l.startswith("SAMPLE edge") and abs(float(l.split()[3]) - 0.125) < 2e-4]
+    assert len(bound) == 1 and bound[0].split()[2] == "17"
+
+
 @pytest.mark.parametrize("thr_hi,thr_lo", [(0.200, -0.125 + 0.0005), (0.125 + 0.0005, -0.200)])
 def test_deck_fails_a_comparator_75_mv_off(tmp_path, monkeypatch, thr_hi, thr_lo):
     # beyond the window the converted edge contradicts its bound, so no figure is given

@@ -713,3 +713,26 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
 - The drawn comparator adds nothing measurable to the residue run. The residue bench at typical with
   the MDAC network extracted took 192.7 core-seconds with the comparators extracted and 206.0 with
   them as schematic, run side by side (error_mv 0.096 and 0.103 mV).
+
+## Mismatch deck: early bounds and tolerance
+- Two of six samples at slow (`signoff sim signoff/shira.toml mismatch --corner slow --samples 6`)
+  printed residue_error_mv of 365 and 354 mV. In both the high threshold lay within 1 mV below
+  125 mV, so conversion 1, the bisection's first step at 0.125 V, stayed a bound, and its residue
+  was read while the supply ramp's start-up tail still pulled the output (0.115 V against 0 for
+  D = +1). residue_peak_mv reads the same conversions, so the residue_range row read a conversion
+  that no settled stage would give. The decisions of conversion 1 are sound (the comparators take
+  no bias), and the earlier samples had simply not landed on it. The deck now converts again at the
+  end any high-threshold bound that conversion 1 or 2 tested, as it does for a window edge, and the
+  post script's check that each bound decides as the search took it holds for the new conversion.
+  The two samples then gave 1.19 and 1.17 mV, at 18 conversions in place of 17.
+- The mismatch deck ran at reltol 1e-4, because 2e-4 alone had moved a threshold by one step of the
+  earlier 1 mV bisection. We compared reltol 1e-4 with reltol 2e-4 and chgtol 3e-14, the residue
+  bench's tolerances, on 12 samples at slow (`--samples 6` and `--samples 6 --seed 1`, run side by
+  side in two work trees). 22 of the 24 thresholds came out equal. Sample 10004's low threshold moved
+  by one 2 mV step (-0.142 to -0.144 V) and sample 10006's high one by two (0.116 to 0.120 V).
+  residue_peak_mv moved by 4 mV in sample 10004 and by 0.01 mV or less elsewhere. A sample took 40 to
+  48 core-seconds against 62 to 74. The two moved thresholds show the comparators' decision within a
+  few mV of a threshold depending on more than the input (the comparator memory noted above), so
+  the tolerance changes which side of that band a step lands on. The rows have 30 mV of margin (worst
+  threshold 29 mV against 60, residue_peak 306 mV against 500), so the deck takes the looser
+  tolerance for the CI budget.
