@@ -527,6 +527,41 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
     tracked Vdsat best but left the output CM 21 mV low at ff_hot_lo, because the replica's cascode was
     in triode when hot. A 5 uA stack gave 75.4 dB. XMRNC in 11 um fingers (ng=6) moved vrefn 17 mV
     lower, so a layout of that device must keep its fingers or be simulated again.
+- Fourth attempt, taken: the references of c472b1e, with the two failures of its CI run found.
+  - Mismatch sample 26 at slow had not stalled. ngspice took a time point 19 fs short of the 227 ns
+    breakpoint for the breakpoint itself, so `stop when time = t` never fired, and the run went on to
+    its end with the input of conversion 4. Every later step read the last time point. The mismatch
+    deck's stops are now `time > t`, deleted once fired, and the deck checks where it stopped and
+    voids the run with an error line when a stop was missed. The startup deck had the same pattern
+    (a missed stop there only costs run time) and has the same fix.
+  - The model bench's amp deck lost its first time point because its 1e6 and 1e12 H DC paths sat in
+    series with ideal sources. At the first step (about 1e-14 s) L/h is about 1e20, next to those
+    sources' unit entries, and the linear solve loses its precision. "Trouble" was reported even at
+    nodes tied to ideal sources (vss, dmidb), inductors of 1 H or less passed at every failing case,
+    and 10 H or more failed at some corner. Each DC path is now two 1 mS transconductors and a 1e6 F
+    capacitor (1e12 H), whose large term sits on its own diagonal. The deck runs gear at every
+    corner, and the trap fallback, its step-method file and the deck's `.nodeset` are gone.
+  - The loop deck keeps its guess on the outputs, inputs, cmfb, booster outputs and tail. With no
+    `.nodeset` at all its operating point failed at ss_cold_hi on the extracted core and at typical
+    on the schematic ("trouble with node ibias"), and its transient fallback meets the same inductor
+    problem. The fold nodes and the bias lines get no guess. A gyrator version of its DC paths let the
+    fallback run through, but to a wrong state (79.15 dB where 86.4 dB is right), and was not taken.
+  - vrefp further from vdd (XSP0 3.5u in place of 4.5u) cost boost_pm at fast, 44.66 deg against the
+    45 deg row. The PMOS boosters' mirror at L = 0.3 (2.4u, from 4u at L = 0.5, drawn to match) moves
+    its pole up and gives 47.39 deg.
+  - On the extracted core every loop row is met at the four corners and the nine crossings
+    (`doc/crossings.md`). residue_error_mv is 0.088, 0.176, 0.073 and 0.162 at typical, slow,
+    slow_hot and fast (0.094, 0.181, 0.089 and 0.164 before), startup 3, 4, 3 and 3 cycles, and the
+    bias alone, ramped from zero in a scratch deck, reaches its operating point to six digits at all
+    thirteen conditions.
+  - swing_gain_db fell at the cold corners by 0.5 to 0.8 dB (88.45 dB at slow against 89.01) and rose
+    hot (78.12 dB at ff_hot_lo against 74.76). The sink's and the cascode's Vdsat are nearly equal at
+    every corner, so the equal-margin fold level is about half the stack's room at the swing bottom,
+    0.14 V at 1.08 V both hot and cold. The replica puts the fold node at 0.12 V cold, which leaves
+    the cold margins unequal (`signoff/pending`).
+  - The boost loops reach 47.0 deg (ss_cold_hi) and 1.175 (ff_hot_lo) at worst on the extracted core,
+    against the plan's goal of 55 deg and 1.3. More current in the boosters' cascode branches would
+    lower the boosters' gain and with it ota_gain at ff_hot_lo (`signoff/pending`).
 - At the cold crossings the first measured residue points still carry 60 to 120 mV of start-up CM,
   so the warm-up margin is thin there.
 - Whole-stage transients ran 1.5 to 1.8 times slower on the extracted core. Magic writes one PSP
