@@ -2,12 +2,13 @@ SHIRA design review
 ===================
 
 The project's record of the design review: the findings on the plan (R1 to R12), the second review's
-cases (S1 to S3), and the second round on the model, logic, layout and CI time (M1 to M5, C1). Each
+cases (S1 to S3), the second round on the model, logic, layout and CI time (M1 to M5, C1), and the
+third on the margins across the range and the next drawn blocks (N1 to N5). Each
 row gives the failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its state. Severity is *high* where the case breaks a binding row or the stage's function,
 *medium* where it eats a row's margin or hides a fault from the benches, and *low* where it concerns
 a measurement or the record. Figures are from the schematic (transistors and kit passives with
-estimated wire loads) unless a row says "extracted" (the drawn OTA core), and name the run that made
+estimated wire loads) unless a row says "extracted" (the drawn cells), and name the run that made
 them.
 
 .. list-table::
@@ -100,17 +101,12 @@ them.
      - Abo-Gray style protection in ``shira_bootsw``; ``residue`` prints stress_v over the run
      - ``residue`` stress_v at fast; the ``switch`` block bench's per-device s_m* figures; a scratch
        whole-stage run at fast with the switch's nodes saved (design notes)
-     - open: stress_v 1.42 V at fast against vdd = 1.32 V (1.45 V at the ss, 1.32 V, -40 C crossing).
-       Set by XM4's gate-drain at turn-on (q1's edge kicks p above vdd while g dips below vss, over vdd
-       + 50 mV for at most 16 ps), XM9's and XM6b's gate-source at turn-off (the bottom plate falls
-       before the gate, up to 92 ps) and XM5/XM6a when bb undershoots at turn-on (up to 144 ps). Three
-       sizings tried on the ``switch`` bench moved one pair at the cost of another or of the turn-off;
-       a second attempt (rppd-driven bottom-plate pull-downs, a wider XM4, a slowed XM5 gate and a
-       cascode XM13b) brought the worst pair to 1.343 V at fast on the ``switch`` bench, still over
-       vdd, at the cost of on-resistance and turn-off, and was not taken. In the stage the phase
-       buffer's q1 and q1b overshoot to about 1.345 V at fast themselves. Whether tens of picoseconds
-       at 1.42 V are harmless needs the kit's oxide limits, which are not shown, so it stays in
-       ``signoff/pending``
+     - handled by a row of ``signoff/shira.toml`` (switch_stress, 1.65 V, the VGS limit of the 1.2 V
+       devices in the SG13G2 Process Specification, sections 2.1 and 2.2), which also takes the MDAC's
+       boosted vcm and feedback switches: 1.566 V at fast on the schematic (the feedback switches'
+       gate against the bottom plate at turn-off) and 1.491 V at worst over the nine crossings
+       (``doc/crossings.md``). The input switches alone reach 1.42 V at fast, over vdd for tens of
+       picoseconds at clock edges (design notes)
    * - R12
      - the 13-point grid can't fail residue_range; the function row hangs on the sign of a 0.1 mV error
      - medium
@@ -197,3 +193,59 @@ them.
        called an estimate
      - ``model`` noise_uv (sampling and amplify parts), integrated 1 kHz to 20 GHz
      - handled: an estimate, printed at each corner: 389, 320, 416 and 367 uV rms at the residue at typical, slow, slow_hot and fast (at typical sampling 181, amplify 345; CI run of fb1f0b3)
+   * - N1
+     - the CI budget of 33 mean residue runs sat above the 2-core limit, and a slowdown of the residue
+       bench from newly drawn cells divides out of the multiple
+     - medium
+     - budget 30 mean residue runs; each drawn block's cost to the residue run measured on one host,
+       schematic against extracted, before it lands; the comparator's timing and hysteresis checks
+       moved to their own deck outside CI (``benches/comp_timing.sp``)
+     - ``.ci/run`` prints its core-seconds as mean residue runs (``scripts/bench_times.py``, with
+       tests); residue runs side by side at typical and slow (design notes)
+     - the drawn MDAC network took 193.1 against 192.0 core-seconds at typical and 156.8 against 156.9
+       at slow, the drawn comparators 192.7 against 206.0 at typical: no measurable cost. The CI
+       figure is in C1
+   * - N2
+     - a narrower bisection window would blind threshold_offset, since the post script never checked
+       that the upper bound decided 1 and the lower 0
+     - high
+     - the window stays at +-64 mV; the run fails when a converted bound's decision contradicts it
+     - ``tests/test_mismatch_bench.py``: the post script with each of the four bounds contradicted,
+       and the deck on its behavioural stand-in with a threshold 75 mV off (either comparator)
+     - handled: all six cases fail the run; a threshold just inside the window still reads 63 mV
+   * - N3
+     - at ff, 1.08 V, 85 C no fold level saturates both the sink and the cascode at the swing bottom,
+       and ota_gain (read at vcm) rewards a fold level that costs the swing ends
+     - high
+     - booster references from the half-OTA replica's fold nodes, whose cascode gates come from
+       self-cascodes, so the fold nodes follow the fold devices' Vdsat; swing_gain_db and
+       residue_error recorded at every corner and crossing; the loop deck prints vds - vdsat of the
+       low side's sink and cascode and the high side's PMOS source and cascode at the swing point
+     - ``loop`` at the four corners and the nine crossings, extracted (``make crossings``,
+       ``doc/crossings.md``); ``residue`` at the same conditions
+     - partly: ota_gain 80.74 dB at ff_hot_lo (76.47 before) and every loop row met at all thirteen
+       conditions; the swing margins sit within 35 mV of zero at the hot low-supply corners;
+       swing_gain_db fell by 0.5 to 0.8 dB at the cold corners (``signoff/pending``)
+   * - N4
+     - ``rshunt = 1e10`` is gmin by another name, and an unlabelled net that a deck probes inside a
+       drawn cell becomes a new node that the bench's source holds alone
+     - medium
+     - rshunt dropped from both configurations after the merged extraction converged without it at
+       every corner; every probed net labelled in the drawn cells; ``make extract`` fails when a deck
+       names a net that the simulated netlist lacks
+     - the ``ota`` and ``loop`` benches without rshunt at the four corners (design notes);
+       ``scripts/probe_nets.py`` in ``make extract`` with ``tests/test_probe_nets.py``
+     - handled: the earlier failure came from Magic's one instance a finger (the unmerged netlist still
+       needs the transient fallback at slow), not from a net reached only through capacitors; the
+       comparator decks ramp their sources from zero and need no rshunt either
+   * - N5
+     - schematic-against-extracted comparisons under mismatch compare two random draws, and the finger
+       merge swapped junction area between the two ends of alternating fingers
+     - medium
+     - extraction judged without mismatch; the merge gives a finger drawn the other way round its
+       drain junction on the merged source end
+     - the comp bench without mismatch, schematic against extracted, at the four corners (design
+       notes); ``tests/test_merge_fingers.py`` with fingers of both orientations
+     - handled: the drawn comparator's thresholds sit 2 to 8 mV further out than the schematic's at
+       typical, slow_hot and fast (2 mV in at slow), with offsets of 1.5 mV or less; the drawn
+       junctions move them, not the wiring
