@@ -276,6 +276,17 @@ def test_netlist_label_schematic_and_partial(run):
         plots.read_loop(run)
 
 
+def test_netlist_label_names_every_drawn_block(run):
+    cells = run / "spec/loop/slow/cells.spice"
+    edit(cells, "* shira_cmfb, extracted by the project\n",
+         "* shira_cmfb, extracted by the project\n* shira_comp, extracted by the project\n"
+         "* shira_boost_n, extracted by the project\n")
+    assert plots.netlist_label(str(cells.parent)) == "OTA core and comparators extracted, other blocks schematic"
+    edit(cells, "* shira_comp,", "* shira_sc, extracted by the project\n* shira_comp,")
+    assert plots.netlist_label(str(cells.parent)) == (
+        "OTA core, MDAC network and comparators extracted, other blocks schematic")
+
+
 def test_netlist_label_missing_cells_fails(run):
     os.remove(run / "spec/mismatch/slow_sample_2/cells.spice")
     with pytest.raises(Error):

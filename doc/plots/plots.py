@@ -16,7 +16,8 @@ CORNERS = ("typical", "slow", "slow_hot", "fast")
 LOOP_FIGURES = ("dc_gain_db", "pm_deg", "boost_pm_deg", "cm_pm_deg")
 LOOP_CURVE = "loop_gain.txt"                                  # written by benches/loop_measure.ngs
 LOOP_COLUMNS = ["frequency", "loop_mag_db", "loop_phase_deg"]
-CORE = ("shira_ota", "shira_cmfb")
+# the drawn blocks, each named once all of its cells are extracted
+DRAWN = (("OTA core", ("shira_ota", "shira_cmfb")), ("MDAC network", ("shira_sc",)), ("comparators", ("shira_comp",)))
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100   # 600 x 400 px
 
 
@@ -54,11 +55,17 @@ def netlist_label(path):
         m = re.match(r"^\*\s+(\w+), extracted\b", line)
         if m:
             extracted.add(m.group(1))
-    if all(cell in extracted for cell in CORE):
-        return "OTA core extracted, other blocks schematic"
-    if extracted:
-        return "%s extracted, other blocks schematic" % ", ".join(sorted(extracted))
-    return "schematic"
+    if not extracted:
+        return "schematic"
+    names, named = [], set()
+    for name, cells in DRAWN:
+        if all(cell in extracted for cell in cells):
+            names.append(name)
+            named.update(cells)
+    names += sorted(extracted - named - {"shira_boost_n", "shira_boost_p"} if "OTA core" in names
+                    else extracted - named)
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return "%s extracted, other blocks schematic" % listed
 
 
 def read_vdd(run_sp):
