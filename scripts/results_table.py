@@ -17,6 +17,8 @@ def spec_rows(path):
         if line == "[[spec]]":
             cur = {}
             rows.append(cur)
+        elif line.startswith("["):
+            cur = None   # another table: a fault, a bench or a cell
         elif cur is not None and "=" in line and not line.startswith("#"):
             k, v = [x.strip() for x in line.split("=", 1)]
             cur[k] = v.strip('"')

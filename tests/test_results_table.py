@@ -93,3 +93,11 @@ def test_second_configuration_missing_fails(tmp_path):
     r = subprocess.run([sys.executable, script, main, "signoff/pending", "--also", str(tmp_path / "x.toml"),
                         str(tmp_path / "none.csv")], capture_output=True, text=True, cwd=ROOT)
     assert r.returncode != 0
+
+
+def test_spec_rows_of_a_configuration_stop_at_the_next_table(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('include = "x.limits.toml"\n\n[[spec]]\nname = "switch_stress"\nfigure = "residue.stress_v"\n'
+                      'max = 1.65\nunit = "V"\n\n[[fault]]\nname = "a_fault"\npatch = "p.patch"\n'
+                      'fails = "spec:x"\n')
+    assert rt.spec_rows(str(config)) == [("switch_stress", "residue.stress_v", "<= 1.65", "V", False)]
