@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -23,6 +24,11 @@ WIDTH_IN, HEIGHT_IN, DPI = 6.0, 4.0, 100   # 600 x 400 px
 
 class PlotError(sm.MeasError):
     """A run folder that can't give a plot (missing, garbled or incomplete)."""
+
+
+def _title(text):
+    """A title with each line wrapped to fit the 600 px figure at 8 pt."""
+    return "\n".join(textwrap.fill(line, 82) for line in text.split("\n"))
 
 
 def _load(name, path):
@@ -322,8 +328,8 @@ def plot_residue(plt, points, model, netlist, run, corner, path):
     for ax in (top, middle, bottom):
         ax.tick_params(labelsize=6)
         ax.grid(alpha=0.3)
-    fig.suptitle("Residue, 13-point sweep, %s: transistors against the stage model\n%s, transistors: %s"
-                 % (corner, run, netlist), fontsize=8)
+    fig.suptitle(_title("Residue, 13-point sweep, %s: transistors against the stage model\n%s, transistors: %s"
+                        % (corner, run, netlist)), fontsize=8)
     fig.tight_layout(h_pad=0.3)
     return _save(fig, path)
 
@@ -342,7 +348,7 @@ def plot_tone(plt, held, sfdr, netlist, run, corner, path):
     ax.set_ylabel("dBc")
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(alpha=0.3)
-    ax.set_title("Held samples (Vres + D Vref)/2, 9.375 MHz tone, %s\n%s, %s" % (corner, run, netlist),
+    ax.set_title(_title("Held samples (Vres + D Vref)/2, 9.375 MHz tone, %s\n%s, %s" % (corner, run, netlist)),
                  fontsize=8)
     fig.tight_layout()
     return _save(fig, path)
@@ -362,8 +368,8 @@ def plot_thresholds(plt, thresholds, netlist, run, path):
     ax.set_ylabel("threshold (mV, differential)")
     ax.legend(fontsize=7, loc="center right")
     ax.grid(alpha=0.3)
-    ax.set_title("Comparator thresholds of %d samples against +-%g mV (+-%g mV band)\n%s, %s"
-                 % (len(thresholds), ideal, window, run, netlist), fontsize=8)
+    ax.set_title(_title("Comparator thresholds of %d samples against +-%g mV (+-%g mV band)\n%s, %s"
+                        % (len(thresholds), ideal, window, run, netlist)), fontsize=8)
     fig.tight_layout()
     return _save(fig, path)
 
@@ -392,7 +398,8 @@ def plot_loop(plt, curves, netlist, run, path):
     bottom.grid(alpha=0.3)
     for ax in (top, bottom):
         ax.tick_params(labelsize=7)
-    fig.suptitle("Differential loop gain T of the loop bench, amplify phase\n%s, %s" % (run, netlist), fontsize=8)
+    fig.suptitle(_title("Differential loop gain T of the loop bench, amplify phase\n%s, %s" % (run, netlist)),
+                 fontsize=8)
     fig.tight_layout()
     return _save(fig, path)
 
