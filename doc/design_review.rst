@@ -94,7 +94,7 @@ them.
      - a core-second budget for the whole of ``.ci/run`` (finding C1); each bench's cycles cut to what
        its figures need
      - ``.ci/run`` prints each bench's core-seconds and the sum
-     - open: see C1
+     - handled: see C1
    * - R11
      - bootstrapped-switch stress over vdd at fast with over-range input
      - medium
@@ -145,9 +145,12 @@ them.
        the threshold +-1 mV points). The threshold search on the comparators in their stage context was
        tried and not taken
      - ``.ci/run`` core-seconds; the tolerance runs in the design notes
-     - open, out of reach after four recorded attempts (design notes): 14,248 core-seconds and 2388 s
-       in the CI run of 11eb994 against 12,000 and 30 minutes (mismatch 6,835, tone 2,737, residue
-       2,246, model 954, model_fit 494)
+     - handled: the CI run of 16dd71c took 5,803 core-seconds and 1073 s on 8 cores, 23.8 mean residue
+       runs against the budget of 30 (finding N1) and within the 30 minutes. The mismatch deck at
+       reltol 2e-4 with chgtol 3e-14 (1.5x faster, 22 of 24 thresholds equal in 12 samples at slow)
+       made the difference: mismatch 1,779, tone 1,298, residue 1,217 core-seconds. The earlier budget
+       of 12,000 core-seconds had stayed out of reach after four attempts on a slower host (14,248 in
+       the CI run of 11eb994)
    * - M1
      - an ideal model passes the model agreement row (settling and offsets are invisible at the read
        instant)
@@ -202,9 +205,9 @@ them.
        moved to their own deck outside CI (``benches/comp_timing.sp``)
      - ``.ci/run`` prints its core-seconds as mean residue runs (``scripts/bench_times.py``, with
        tests); residue runs side by side at typical and slow (design notes)
-     - the drawn MDAC network took 193.1 against 192.0 core-seconds at typical and 156.8 against 156.9
-       at slow, the drawn comparators 192.7 against 206.0 at typical: no measurable cost. The CI
-       figure is in C1
+     - handled: the drawn MDAC network took 193.1 against 192.0 core-seconds at typical and 156.8
+       against 156.9 at slow, the drawn comparators 192.7 against 206.0 at typical, so neither adds a
+       measurable cost; the CI run of 16dd71c came to 23.8 mean residue runs (C1)
    * - N2
      - a narrower bisection window would blind threshold_offset, since the post script never checked
        that the upper bound decided 1 and the lower 0

@@ -26,103 +26,127 @@ top-plate, feedback, reset and DAC switches; the mid-supply feedback and vcm swi
 `shira_ota` with `shira_boost_n` and `shira_boost_p` (two each), `shira_cmfb` (switched-capacitor),
 `shira_bias`, `shira_comp` (SC thresholds, dynamic latch, SR latch), `shira_dacctl`, `shira_phbuf`;
 parents `shira_stage` (the IP) and `shira_load` (the next stage's sampling network, a bench load).
-The OTA with its four boosters and the CMFB are drawn (`layout/ota_core.py`), and every bench of the
-stage simulates that core extracted from its layout.
+The OTA with its four boosters and the CMFB (`layout/ota_core.py`), the MDAC network `shira_sc`
+(`layout/mdac.py`) and the comparator `shira_comp` (`layout/comp.py`) are drawn, and every bench of the
+stage simulates them extracted from their layouts.
 
 ## Results
 
-The table gives the worst value of each row at each corner from the CI run of 11eb994 (clean clone,
-8 cores, 2026-12-21): `signoff run signoff/shira.toml` and `signoff run signoff/ota.toml`, both
-`SIGNOFF PASS`, tabulated by `scripts/results_table.py` from their `spec/values.csv`. Every transistor
-row of the stage is simulated with the drawn OTA core (`shira_ota` with its four boosters, and
-`shira_cmfb`) extracted from its layout (capacitance, the fingers of each transistor merged by `make
-extract`) and every other block from its schematic with estimated wire loads; signoff calls such a
-mixed netlist "schematic". The source column says where each figure comes from: transistors, the
-real-number model (`model/shira_stage.sv`, whose parameters the `model` bench takes from block
-simulations on that same netlist at each corner; `model_fit` compares it with the transistors), or
-the RTL (Icarus, and the stock OpenROAD flow, "configured"). The last row,
-`ota_alone_gain`, is the drawn core alone ("layout"). Mismatch rows give the worst of 40 fixed-seed
-samples at slow. Stretch rows gate nothing (the OTA's gain at slow_hot, 81.61 dB, misses the stretch
-bound of 85). `doc/datasheet.md` gives every figure with its source and run; what is open is in
-`signoff/pending`.
+The table gives the worst value of each row at each corner from the CI run of 16dd71c (clean clone,
+empty HOME, 8 cores, 2026-12-22): `signoff run` on `signoff/shira.toml`, `signoff/ota.toml` and
+`signoff/comp.toml`, all three `SIGNOFF PASS`, tabulated by `scripts/results_table.py` from their
+`spec/values.csv`. Every transistor row of the stage is simulated with the drawn cells (`shira_ota`
+with its four boosters, `shira_cmfb`, `shira_sc` and `shira_comp`) extracted from their layouts
+(capacitance, the fingers of each transistor merged by `make extract`) and every other block from its
+schematic with estimated wire loads; signoff calls such a mixed netlist "schematic". The source
+column says where each figure comes from: transistors, the real-number model (`model/shira_stage.sv`,
+whose parameters the `model` bench takes from block simulations on that same netlist at each corner;
+`model_fit` compares it with the transistors), or the RTL (Icarus, and the stock OpenROAD flow,
+"configured"). switch_stress is a row of the project's own configuration (`signoff/shira.toml`), the
+1.2 V devices' 1.65 V. The last two rows are the drawn OTA core with the drawn MDAC network, and the
+drawn comparator, alone ("layout"). Mismatch rows give the worst of 40 fixed-seed samples at slow.
+Stretch rows gate nothing (the OTA's gain at slow_hot, 82.20 dB, misses the stretch bound of 85).
+`doc/datasheet.md` gives every figure with its source and run; what is open is in `signoff/pending`.
 
 | row | limit | typical | slow | slow_hot | fast | unit | source | netlist |
 |---|---|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.094 | 0.181 | 0.089 | 0.164 | mV | transistors | schematic |
+| residue_error | <= 1.0 | 0.1 | 0.179 | 0.117 | 0.138 | mV | transistors | schematic |
 | function_typical | <= 0 | 0 |  |  |  | points | transistors | schematic |
 | function | <= 0 | 0 | 0 | 0 | 0 | points | transistors | schematic |
-| power | <= 4.0 | 1.639 |  |  |  | mW | transistors | schematic |
+| power | <= 4.0 | 1.684 |  |  |  | mW | transistors | schematic |
 | startup | <= 20 | 3 | 4 | 3 | 3 | cycles | transistors | schematic |
-| ota_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | transistors | schematic |
-| loop_pm | >= 60 | 78.62 | 78.73 | 79.44 | 76.61 | deg | transistors | schematic |
-| boost_pm | >= 45 | 54.41 | 50.38 | 59.15 | 47.18 | deg | transistors | schematic |
-| cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | transistors | schematic |
-| boost_speed | >= 1.0 | 1.177 | 1.19 | 1.182 | 1.134 | ratio | transistors | schematic |
-| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61 |  | dB | transistors | schematic |
-| threshold_offset | <= 60 |  | 31 (40 samples) |  |  | mV | transistors | schematic |
-| residue_range | <= 500 |  | 310.4 (40 samples) |  |  | mV | transistors | schematic |
-| sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | transistors | schematic |
-| model_agreement | <= 0.3 | 0.03206 |  |  |  | mV | model and transistors | schematic |
-| model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model | schematic |
-| model_sndr_stretch (stretch) | >= 60 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model | schematic |
+| ota_gain | >= 78 | 86.75 | 89.45 | 82.2 | 92.11 | dB | transistors | schematic |
+| loop_pm | >= 60 | 79.19 | 78.74 | 80.14 | 77.11 | deg | transistors | schematic |
+| boost_pm | >= 45 | 56.28 | 52.79 | 62.53 | 47.37 | deg | transistors | schematic |
+| cm_pm | >= 45 | 88.99 | 88.36 | 86.77 | 89.5 | deg | transistors | schematic |
+| boost_speed | >= 1.0 | 1.276 | 1.314 | 1.27 | 1.258 | ratio | transistors | schematic |
+| ota_gain_slow_stretch (stretch) | >= 85 |  | 89.45 | 82.2 |  | dB | transistors | schematic |
+| threshold_offset | <= 60 |  | 41 (40 samples) |  |  | mV | transistors | schematic |
+| residue_range | <= 500 |  | 334.1 (40 samples) |  |  | mV | transistors | schematic |
+| sfdr | >= 66 | 88.16 | 79.51 | 84.52 | 91.97 | dB | transistors | schematic |
+| model_agreement | <= 0.3 | 0.05352 |  |  |  | mV | model and transistors | schematic |
+| model_sndr | >= 58 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model | schematic |
+| model_sndr_stretch (stretch) | >= 60 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model | schematic |
 | logic_bench | <= 0 | 0 |  |  |  | failures | RTL | configured |
 | logic_reset | <= 0 | 0 |  |  |  | outputs | RTL | configured |
 | flow_period | <= 50 | 50 |  |  |  | ns | RTL | configured |
 | flow_setup | >= 0 | 23.66 |  |  |  | ns | RTL | configured |
 | flow_hold | >= 0 | 0.1945 |  |  |  | ns | RTL | configured |
 | flow_violations | <= 0 | 0 |  |  |  | violations | RTL | configured |
-| ota_alone_gain | >= 78 | 86.2 | 90.17 | 81.61 | 91.76 | dB | transistors | layout |
+| switch_stress | <= 1.65 | 1.357 | 1.22 | 1.225 | 1.489 | V | transistors | schematic |
+| ota_alone_gain | >= 78 | 86.75 | 89.45 | 82.2 | 92.11 | dB | transistors | layout |
+| comp_alone_threshold | <= 60 | 7.69 | 0.611 | 5.493 | 7.202 | mV | transistors | layout |
 
-At the range crossings (`make crossings`, schematic, `doc/crossings.md`) every row holds except
-ota_gain at ff, 1.08 V, 85 C with bcs passives: 76.47 dB against 78 (in `signoff/pending`).
+At the range crossings (`make crossings`, the drawn cells extracted, `doc/crossings.md`) every binding
+row holds, ota_gain at ff, 1.08 V, 85 C with bcs passives included (80.74 dB).
 
 ![Residue at typical](doc/residue_typical.png)
 
 The residue at typical: the residue bench's 13 sweep points on transistors, the model's residue at the
 same inputs (`model_fit`) and 2 Vin - D Vref, with the transistors' error against the 1.0 mV row and
-the model's difference from them (CI run of 11eb994, OTA core extracted; `make plots`,
+the model's difference from them (CI run of 16dd71c, drawn cells extracted; `make plots`,
 `doc/plots/plots.py`).
 
 ## Layout
 
 ![OTA core](doc/ota_core.png)
 
-The OTA core as drawn by `layout/ota_core.py` (IHP PCells through klayout.db), rendered from its GDS by
-`make layout-png`. The input pair is four 50 um units a side in ABBA/BAAB rows with dummies in its own
-n-well, the fold sinks and PMOS sources are interdigitated about the centre, each booster sits beside its
-cascode row, and the CMFB's four caps form one symmetric row; routing is straight straps on a fixed
-track plan. Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.86 x 173.63 um
-(22,721 um2), `shira_cmfb` 65.40 x 36.46 um (2,384.5 um2). `signoff run signoff/ota.toml` passes DRC
-(zero errors), LVS and its planted layout fault.
+The OTA core as drawn by `layout/ota_core.py` (IHP PCells through klayout.db, with the drawing
+helpers of `layout/draw.py`), rendered from its GDS by `make layout-png`. The input pair is four
+50 um units a side in ABBA/BAAB rows with dummies in its own n-well, the fold sinks and PMOS sources
+are interdigitated about the centre, each booster sits beside its cascode row, and the CMFB's four
+caps form one symmetric row. Routing is straight straps on a fixed track plan.
+
+![MDAC network](doc/mdac.png)
+
+The MDAC network (`layout/mdac.py`): the four 0.5 pF units on two diagonals of a 4 x 4 array whose
+ring of twelve dummies has both plates on vss, so Cs and Cf of each side are point-symmetric about
+the centre and the two sides are mirrored. The top plates xp and xn run down the middle channel to
+the top-plate switches below the array (26.6 and 26.5 fF of wiring each), the feedback switches and
+their boost circuits sit beside the feedback caps, and the DAC switches and the vcm boost circuit sit
+above the sampling caps, with the clocks interleaved with the supplies on the bus between.
+
+![Comparator](doc/comp.png)
+
+The comparator (`layout/comp.py`): the switched-capacitor threshold network above, the latch below,
+both mirrored about one axis. The latch's input pair and cross-coupled devices twist at the axis,
+each clock and supply has a track on either side, and the threshold caps form one symmetric row
+(xa and xb carry 8.67 and 8.74 fF of wiring, gp and gn 10.07 fF each).
+
+Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.86 x 173.63 um (22,721 um2),
+`shira_cmfb` 65.40 x 36.46 um (2,384.5 um2), `shira_sc` 120.80 x 140.62 um (16,987 um2), `shira_comp`
+43.70 x 83.32 um (3,641.1 um2). `signoff run signoff/ota.toml` (the OTA core and the MDAC network)
+passes DRC (zero errors), LVS and its planted layout fault, and `signoff run signoff/comp.toml` DRC,
+LVS and the drawn comparator's own threshold row.
 
 ## Measures
 
-- CI (clean clone of 11eb994, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/ota.toml` and
-  `signoff/shira.toml` (21 of 21 rows, 3 of 3 planted faults), 2388 s of wall time and 14,248
-  core-seconds (user and system time of every process of `.ci/run`). The budget of 12,000
-  core-seconds and the aim of 30 minutes are not met (`signoff/pending`). A clean-clone CI of
-  7ef2fb9, which runs the same simulations with simpler bookkeeping in the mismatch deck, ended exit
-  0 with `SIGNOFF PASS` for both, the same `values.csv`, 2651 s and 14,473 core-seconds.
-- Core-seconds by bench in that run: mismatch 6,835 (40 samples, 171 a sample), tone 2,737, residue
-  2,246 (four corners and the comparator fault's rerun), model 954 (four corners and the model fault's
-  four), model_fit 494, startup 382, loop 154, the drawn core's `ota` bench 156, flow 116, logic 4.
+- CI (clean clone of 16dd71c, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/shira.toml` (22 of
+  22 rows, 3 of 3 planted faults), `signoff/ota.toml` and `signoff/comp.toml`, 1073 s of wall time and
+  5,803 core-seconds (user and system time of every process of `.ci/run`), which `.ci/run` prints as
+  23.8 mean residue runs (the five residue runs of the same CI took 243 core-seconds each on
+  average), within the budget of 30.
+- Core-seconds by bench in that run: mismatch 1,779 (40 samples, 44 a sample), tone 1,298, residue
+  1,217 (four corners and the comparator fault's rerun), model 542 (four corners and the model
+  fault's four), model_fit 245, startup 219, the drawn comparator's `comp` bench 155, loop 90, the
+  drawn OTA core's `ota` bench 80, flow 62, logic 2.
 - Model parameters (`model` bench, block decks on the stage's netlist; typical, slow, slow_hot, fast):
-  eps 1.63e-4, 1.04e-4, 2.55e-4, 0.97e-4; tau 1.40, 1.57, 1.83, 1.02 ns; slew 0.188, 0.183, 0.154,
-  0.230 V/ns; comparator offsets -9.5/+11.5, +3.5/-2.5, -4.5/+9.5, -7.5/+13.5 mV; residue offset 0.019,
-  0.057, 0.016, 0.030 mV; sampled noise 389, 320, 416, 367 uV rms at the residue (a `.noise` estimate:
-  181 uV from the sampling network and 345 uV from the amplify phase at typical); sndr_db 60.29, 60.78,
-  60.09, 60.43 (sfdr 84.4, 84.3, 83.2, 84.0 dB).
-- `model_fit` at typical: 0.032 mV at the read instant; at 28, 31 and 35 ns of the conversion the model
-  misses the transistors by 145, 12.3 and 0.43 mV (an ideal model by 221, 21.3 and 0.99), because the
+  eps 1.56e-4, 1.11e-4, 2.45e-4, 0.94e-4; tau 1.41, 1.60, 1.86, 1.12 ns; slew 0.188, 0.180, 0.154,
+  0.230 V/ns; comparator offsets -7.5/+5.5, -2.5/-2.5, -7.5/+3.5, -7.5/-0.5 mV; residue offset -0.015,
+  0.047, -0.015, -0.009 mV; sampled noise 386, 325, 410, 367 uV rms at the residue (a `.noise`
+  estimate: 180 uV from the sampling network and 341 uV from the amplify phase at typical); sndr_db
+  60.33, 60.75, 60.15, 60.45 (sfdr 84.4, 84.0, 83.7, 84.6 dB).
+- `model_fit` at typical: 0.054 mV at the read instant; at 28, 31 and 35 ns of the conversion the model
+  misses the transistors by 180, 19.1 and 1.14 mV (an ideal model by 257, 28.3 and 1.77), because the
   next stage's held sample pulls the output toward the previous residue at the start of p2 and the
   model starts from 0 (`doc/design-notes.md`).
 - Logic: 0 failures in 18,369 checked samples (ideal model, and comparator offsets of +-50 mV both
   ways with gain error, offset and noise), 0 unknown outputs after reset; flow at 20 MHz: setup slack
   23.66 ns, hold slack 0.19 ns (worst of the slow and fast corners, 5% derate), 0 route violations,
   2313.4 um2 of cells.
-- Other figures of the same run: bootstrapped-switch stress_v 1.30 V typical, 1.19 V slow, 1.18 V
-  slow_hot, 1.42 V fast (over vdd at fast, open: `signoff/pending`); loop beta 0.27 to 0.33 and OTA
-  unity-gain frequency 241 MHz at slow_hot; swing_gain_db 79.0 dB at slow_hot.
+- Other figures of the same run: stress_v 1.357 V typical, 1.220 V slow, 1.225 V slow_hot, 1.489 V
+  fast; overload_error_mv 0.057, 0.147, 0.076, 0.043; loop beta 0.26 to 0.32, OTA unity-gain
+  frequency 246 MHz at slow_hot; swing_gain_db 86.0, 88.5, 79.0, 91.5 dB; power at typical 1.684 mW.
 
 ## Set-up and use
 
@@ -138,33 +162,44 @@ on the kit's ihp-sg13g2 platform), Python 3 with NumPy, and GNU make. `.ci/run` 
 
 `make bench B=NAME CORNER=typical` runs one bench at one corner (`SAMPLES=4` adds mismatch draws;
 `B=model`, `B=model_fit`, `B=logic` and `B=flow` run the model, its fit, the logic and the flow);
-`make block B=comp CORNER=slow` runs a block bench (`comp`, `switch`; configuration `benches/blocks.toml`);
-`make layout` draws the OTA core into `build/gds/` and `make layout-png` renders `doc/ota_core.png`;
-`make crossings JOBS=3` runs the comp, switch, loop and residue benches at the range crossings
-(`benches/crossings.toml`, outside CI, about 8,200 core-seconds; results in `doc/crossings.md`).
+`make block B=comp CORNER=slow` runs a block bench (`comp`, `comp_timing`, `switch`; configuration
+`benches/blocks.toml`); `make layout` draws the OTA core, the MDAC network and the comparator into
+`build/gds/`, `make extract` extracts them with their fingers merged and checks every net that a deck
+probes in them, and `make layout-png` renders `doc/ota_core.png`, `doc/mdac.png` and `doc/comp.png`;
+`make crossings JOBS=4` runs the comp, switch, loop and residue benches at the range crossings on the
+drawn cells' extraction (`benches/crossings.toml`, outside CI, about 2,700 core-seconds on the host
+of the last run; results in `doc/crossings.md`, tables by `scripts/crossings_tables.py build/crossings`).
 `signoff run signoff/shira.toml` ends with its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not
 met or not built yet, which CI prints.
 
 ## Layout of the repository
 
-- `cells/`: the blocks; `layout/`: the OTA core's layout script and its PNG renderer; `benches/`:
-  ngspice decks (`residue`, `loop` with its measurement script `loop_measure.ngs`, `startup`, `tone`,
-  the `mismatch` command bench's deck and its script `mismatch.py`, and the block benches
-  `comp`, `switch`), the shared whole-stage fixture and sources, the stimulus generator
-  (`benches/stim/`) and the post scripts that turn sample lines into figures (`benches/post/`).
+- `cells/`: the blocks; `layout/`: the layout scripts of the OTA core, the MDAC network and the
+  comparator (`ota_core.py`, `mdac.py`, `comp.py`) with their drawing helpers (`draw.py`), the finger
+  merge of the extractions (`merge_fingers.py`) and the PNG renderer; `benches/`: ngspice decks
+  (`residue`, `loop` with its measurement script `loop_measure.ngs`, `startup`, `tone`, the `mismatch`
+  command bench's deck and its script `mismatch.py`, and the block benches `comp`, `comp_timing`,
+  `switch`), the shared whole-stage fixture and sources, the stimulus generator (`benches/stim/`) and
+  the post scripts that turn sample lines into figures (`benches/post/`).
 - `model/`: the real-number SystemVerilog model of the stage (`shira_stage.sv`) and the ideal 9-bit
   back-end (`shira_backend.sv`); `rtl/`: the delay alignment and overlap-add logic (`shira_align.sv`);
   `flow/`: its OpenROAD-flow-scripts configuration and constraints; `benches/model/` and
   `benches/logic/`: the decks and testbenches of the `model`, `model_fit` and `logic` command benches
   (`benches/model.py`, `benches/model_fit.py`, `benches/logic.py`; the flow's is `benches/flow.py`).
-- `signoff/shira.toml`: cells (the OTA core from its layout), benches and planted faults;
-  `signoff/ota.toml`: the drawn core alone (DRC, LVS, its extracted gain, a layout fault);
+- `signoff/shira.toml`: cells (the drawn ones from their layouts), benches, the device-voltage row
+  and planted faults; `signoff/ota.toml`: the drawn OTA core and MDAC network (DRC, LVS, the OTA's
+  extracted gain, a layout fault); `signoff/comp.toml`: the drawn comparator (DRC, LVS, its
+  extracted thresholds);
   `signoff/*.limits.toml`: the locked limits (byte-equal copies of the specification's lock);
   `signoff/pending`: what is open.
-- `tests/`: unit tests of the project's measurements; `tests/cases/`: test inputs the project writes
-  (the loop measurement's known-answer circuit); `tests/faults/`: planted faults (patches applied to a
-  copy).
+- `scripts/`: CI's bench times and budget (`bench_times.py`), the README's results table
+  (`results_table.py`), the check of the decks' probes against the simulated netlists
+  (`probe_nets.py`) and the crossings' tables (`crossings_tables.py`).
+- `tests/`: unit tests of the project's measurements and scripts; `tests/cases/`: test inputs the
+  project writes (the loop measurement's known-answer circuit, a run folder for the plots);
+  `tests/faults/`: planted faults (patches applied to a copy).
 - `doc/design_review.rst`: the design review findings, each with its run or test and its state;
   `doc/design-notes.md`: design failures met, with cause and fix; `doc/crossings.md`: the range
-  crossings; `doc/ota_core.png`: the drawn core.
+  crossings; `doc/datasheet.md`: every figure with its source and run; `doc/ota_core.png`,
+  `doc/mdac.png`, `doc/comp.png`: the drawn cells.

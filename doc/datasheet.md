@@ -8,7 +8,8 @@ MDAC's folded-cascode OTA is gain-boosted, with an auxiliary amplifier on each o
 has a switched-capacitor common-mode feedback. The residue needs no gain calibration in the back-end.
 
 The IP is the subcircuit `shira_stage` (`cells/shira_stage.spice`). The OTA with its boosters and the
-CMFB are drawn (`layout/ota_core.py`), and every other block is a hand-written schematic.
+CMFB (`layout/ota_core.py`), the MDAC network (`layout/mdac.py`) and the comparator (`layout/comp.py`)
+are drawn, and every other block is a hand-written schematic.
 
 ## Ports
 
@@ -31,11 +32,11 @@ CMFB are drawn (`layout/ota_core.py`), and every other block is a hand-written s
 | full scale | 1.0 Vpp differential |
 | Vref (vrefp - vrefn) | 0.5 V |
 | ibias | 20 uA |
-| power from vdd at 20 MS/s | 1.639 mW typical, 1.409 mW slow, 1.425 mW slow_hot, 1.875 mW fast |
+| power from vdd at 20 MS/s | 1.684 mW typical, 1.424 mW slow, 1.454 mW slow_hot, 1.936 mW fast |
 
 The benches drive each reference through 50 ohm with 20 pF of decoupling, and each phase through 50
 ohm with 100 ps edges. The power figures are from the residue bench (vdd alone, over the 26 sweep
-conversions, CI run of 11eb994) and exclude the references and the bias current. Only the typical
+conversions, CI run of 16dd71c) and exclude the references and the bias current. Only the typical
 figure is a row.
 
 ## Timing
@@ -54,108 +55,118 @@ non-overlap both ways.
 - The comparators are clocked from the top-plate switches' gate drive, inverted, so they decide just
   after p1e falls. dhi and dlo are valid from 1 ns after p1e falls until the next fall of p1e, and D
   must reach the DAC switch gates within the 1 ns before p2 rises.
-- The comparator block bench gives, at the four sign-off corners on the schematic, 245 to 591 ps from
-  the comparator clock's rise to the comparator's output and 317 to 767 ps to the dhi and dlo pins
-  (runs of `benches/blocks.toml`, recorded in `doc/crossings.md`, not CI).
+- The comparator's timing deck (`benches/comp_timing.sp`) gives on the extracted comparator 458 ps at
+  typical and 788 ps at slow from the comparator clock's rise to the comparator's output, and 569 and
+  957 ps to the dhi and dlo pins (`signoff sim` of `signoff/comp.toml` with that deck, not CI). The
+  slowest crossing, ss_pass_bcs, gives 793 ps (`doc/crossings.md`).
 
 ## Figures
 
-Each row of `signoff/shira.limits.toml` and `signoff/ota.limits.toml`, with its limit and its worst
-value at each corner. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
-passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
+Each row of `signoff/shira.limits.toml`, the project's own switch_stress row, and the rows of
+`signoff/ota.limits.toml` and `signoff/comp.limits.toml`, with its limit and its worst value at each
+corner. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot
+(ss, 1.08 V, 85 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
-Every row comes from the CI run of 11eb994 (clean clone, 8 cores, `signoff run signoff/shira.toml`
-and `signoff run signoff/ota.toml`, their `spec/values.csv`), which ended without an error and with
-`SIGNOFF PASS` for both. The transistor rows' netlist is the drawn OTA core (the OTA with its four boosters, and
-the CMFB) extracted from its layout, with capacitance and the fingers of each transistor merged, and
-every other block from its schematic with estimated wire loads ("core extracted" below, "schematic" in
-signoff's own tables). `ota_alone_gain` is the drawn core alone in the same loop bench ("layout"). The
-held-sample SFDR row, which the specification asks on the schematic, was run with the extracted core
-too. Mismatch rows give the worst of 40 fixed-seed samples at slow. The model rows come from the
-real-number model, whose parameters the `model` bench takes from block simulations of the same
-netlist at each corner; the logic rows from Icarus, the flow rows from the stock OpenROAD flow.
+Every row comes from the CI run of 16dd71c (clean clone, 8 cores, `signoff run` on
+`signoff/shira.toml`, `signoff/ota.toml` and `signoff/comp.toml`, their `spec/values.csv`), which
+ended without an error and with `SIGNOFF PASS` for all three. The transistor rows' netlist is the
+drawn cells (the OTA with its four boosters, the CMFB, the MDAC network and the comparators)
+extracted from their layouts, with capacitance and the fingers of each transistor merged, and every
+other block from its schematic with estimated wire loads ("drawn cells extracted" below,
+"schematic" in signoff's own tables). `ota_alone_gain` is the drawn OTA core and MDAC network in
+the same loop bench, and `comp_alone_threshold` the drawn comparator in its threshold bench
+("layout"). The held-sample SFDR row, which the specification asks on the schematic, was run with the
+drawn cells extracted too. Mismatch rows give the worst of 40 fixed-seed samples at slow. The model
+rows come from the real-number model, whose parameters the `model` bench takes from block simulations
+of the same netlist at each corner; the logic rows from Icarus, the flow rows from the stock OpenROAD
+flow.
 
 | row | limit | typical | slow | slow_hot | fast | unit | source |
 |---|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.094 | 0.181 | 0.089 | 0.164 | mV | core extracted |
-| function_typical | <= 0 | 0 |  |  |  | points | core extracted |
-| function | <= 0 | 0 | 0 | 0 | 0 | points | core extracted |
-| power | <= 4.0 | 1.639 |  |  |  | mW | core extracted |
-| startup | <= 20 | 3 | 4 | 3 | 3 | cycles | core extracted |
-| ota_gain | >= 78 | 86.20 | 90.17 | 81.61 | 91.76 | dB | core extracted |
-| loop_pm | >= 60 | 78.62 | 78.73 | 79.44 | 76.61 | deg | core extracted |
-| boost_pm | >= 45 | 54.41 | 50.38 | 59.15 | 47.18 | deg | core extracted |
-| cm_pm | >= 45 | 88.36 | 90.38 | 85.93 | 89.17 | deg | core extracted |
-| boost_speed | >= 1.0 | 1.177 | 1.190 | 1.182 | 1.134 | ratio | core extracted |
-| ota_gain_slow_stretch (stretch) | >= 85 |  | 90.17 | 81.61, unmet |  | dB | core extracted |
-| threshold_offset | <= 60 |  | 31 |  |  | mV | core extracted |
-| residue_range | <= 500 |  | 310.4 |  |  | mV | core extracted |
-| sfdr | >= 66 | 91.37 | 82.44 | 85.34 | 96.53 | dB | core extracted |
-| model_agreement | <= 0.3 | 0.032 |  |  |  | mV | model against transistors |
-| model_sndr | >= 58 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model |
-| model_sndr_stretch (stretch) | >= 60 | 60.29 | 60.78 | 60.09 | 60.43 | dB | model |
+| residue_error | <= 1.0 | 0.1 | 0.179 | 0.117 | 0.138 | mV | drawn cells extracted |
+| function_typical | <= 0 | 0 |  |  |  | points | drawn cells extracted |
+| function | <= 0 | 0 | 0 | 0 | 0 | points | drawn cells extracted |
+| power | <= 4.0 | 1.684 |  |  |  | mW | drawn cells extracted |
+| startup | <= 20 | 3 | 4 | 3 | 3 | cycles | drawn cells extracted |
+| ota_gain | >= 78 | 86.75 | 89.45 | 82.2 | 92.11 | dB | drawn cells extracted |
+| loop_pm | >= 60 | 79.19 | 78.74 | 80.14 | 77.11 | deg | drawn cells extracted |
+| boost_pm | >= 45 | 56.28 | 52.79 | 62.53 | 47.37 | deg | drawn cells extracted |
+| cm_pm | >= 45 | 88.99 | 88.36 | 86.77 | 89.5 | deg | drawn cells extracted |
+| boost_speed | >= 1.0 | 1.276 | 1.314 | 1.27 | 1.258 | ratio | drawn cells extracted |
+| ota_gain_slow_stretch (stretch) | >= 85 |  | 89.45 | 82.2, unmet |  | dB | drawn cells extracted |
+| threshold_offset | <= 60 |  | 41 |  |  | mV | drawn cells extracted |
+| residue_range | <= 500 |  | 334.1 |  |  | mV | drawn cells extracted |
+| sfdr | >= 66 | 88.16 | 79.51 | 84.52 | 91.97 | dB | drawn cells extracted |
+| model_agreement | <= 0.3 | 0.05352 |  |  |  | mV | model against transistors |
+| model_sndr | >= 58 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model |
+| model_sndr_stretch (stretch) | >= 60 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model |
 | logic_bench | <= 0 | 0 |  |  |  | failures | model and RTL |
 | logic_reset | <= 0 | 0 |  |  |  | outputs | RTL |
 | flow_period | <= 50 | 50 (20 MHz) |  |  |  | ns | routed logic |
 | flow_setup | >= 0 | 23.66 |  |  |  | ns | routed logic |
-| flow_hold | >= 0 | 0.19 |  |  |  | ns | routed logic |
+| flow_hold | >= 0 | 0.1945 |  |  |  | ns | routed logic |
 | flow_violations | <= 0 | 0 |  |  |  | violations | routed logic |
-| ota_alone_gain | >= 78 | 86.20 | 90.17 | 81.61 | 91.76 | dB | layout |
+| switch_stress | <= 1.65 | 1.357 | 1.22 | 1.225 | 1.489 | V | drawn cells extracted |
+| ota_alone_gain | >= 78 | 86.75 | 89.45 | 82.2 | 92.11 | dB | layout |
+| comp_alone_threshold | <= 60 | 7.69 | 0.611 | 5.493 | 7.202 | mV | layout |
 
 Notes on the table:
 - The SNDR is taken over 4096 coherent samples of a 9.37988 MHz full-scale tone with an ideal 9-bit
   back-end and the correction RTL.
 - model_agreement is the worst of the 13 sweep points at the read instant. At 28, 31 and 35 ns of the
-  conversion the model misses the transistors by 145, 12.3 and 0.43 mV (an ideal model by 221, 21.3
-  and 0.99 mV): at the start of p2 the next stage's held sample pulls the output toward the previous
+  conversion the model misses the transistors by 180, 19.1 and 1.14 mV (an ideal model by 257, 28.3
+  and 1.77 mV): at the start of p2 the next stage's held sample pulls the output toward the previous
   residue, and the model starts from 0.
 - logic_bench checked 18,369 samples. The flow row's slacks are the worst of its slow and fast
   corners with a 5% derate, and the routed logic has 2313.4 um2 of cells. The flow ran at 20 MHz, the
   50 ns period of `flow/constraint.sdc`.
 - ota_alone_gain and ota_gain are equal because both run `benches/loop.sp` on the same merged
-  extraction of the drawn core.
+  extraction of the drawn cells.
+- switch_stress holds the largest voltage across two terminals of any device of the bootstrapped
+  input switches and of the MDAC's boosted vcm and feedback switches to the 1.65 V of the 1.2 V
+  devices (SG13G2 Process Specification, Rev. 1.2, sections 2.1 and 2.2).
 
-Other figures of the same run (core extracted, not rows): overload_error_mv 0.014, 0.075, 0.029 and
-0.014 mV at typical, slow, slow_hot and fast; stress_v of the bootstrapped switches 1.298, 1.191,
-1.181 and 1.416 V; OTA unity-gain frequency in the loop 303.6, 358.3, 240.7 and 406.4 MHz.
+Other figures of the same run (drawn cells extracted, not rows): overload_error_mv 0.057, 0.147, 0.076
+and 0.043 mV at typical, slow, slow_hot and fast; OTA unity-gain frequency in the loop 308.2, 348.6,
+246.4 and 403.6 MHz; swing_gain_db 86.0, 88.5, 79.0 and 91.5 dB.
 
 ## Model parameters
 
-The real-number model takes these from block simulations at each corner (CI run of 11eb994). The
+The real-number model takes these from block simulations at each corner (CI run of 16dd71c). The
 sampled noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
 | parameter | typical | slow | slow_hot | fast | unit |
 |---|---|---|---|---|---|
-| eps (gain error) | 1.626e-4 | 1.036e-4 | 2.552e-4 | 0.966e-4 | |
-| tau | 1.398 | 1.569 | 1.825 | 1.016 | ns |
-| sr | 0.1876 | 0.1829 | 0.1540 | 0.2296 | V/ns |
-| off_hi | -9.5 | +3.5 | -4.5 | -7.5 | mV |
-| off_lo | +11.5 | -2.5 | +9.5 | +13.5 | mV |
-| v_os | 0.019 | 0.057 | 0.016 | 0.030 | mV |
-| sampled noise (`.noise` estimate) | 389.2 | 320.4 | 416.1 | 367.3 | uV rms |
-| sfdr_db of the model run | 84.42 | 84.34 | 83.17 | 83.97 | dB |
-| enob of the model run | 9.72 | 9.80 | 9.69 | 9.75 | bits |
+| eps (gain error) | 1.560e-4 | 1.111e-4 | 2.445e-4 | 0.937e-4 | |
+| tau | 1.410 | 1.602 | 1.859 | 1.120 | ns |
+| sr | 0.1884 | 0.1798 | 0.1543 | 0.2303 | V/ns |
+| off_hi | -7.5 | -2.5 | -7.5 | -7.5 | mV |
+| off_lo | +5.5 | -2.5 | +3.5 | -0.5 | mV |
+| v_os | -0.015 | 0.047 | -0.015 | -0.009 | mV |
+| sampled noise (`.noise` estimate) | 385.5 | 325.3 | 410.4 | 366.5 | uV rms |
+| sfdr_db of the model run | 84.35 | 83.99 | 83.69 | 84.64 | dB |
+| enob of the model run | 9.73 | 9.80 | 9.70 | 9.75 | bits |
 
-At typical the noise is 181.1 uV rms from the sampling network and 344.6 uV from the amplify phase.
+At typical the noise is 180 uV rms from the sampling network and 340.9 uV from the amplify phase.
 
 ## Unmet and open
 
-- ota_gain_slow_stretch (a stretch row, it gates nothing) is unmet at slow_hot: 81.61 dB against 85.
-- ota_gain is met at the four sign-off corners but not at the range crossing ff, 1.08 V, 85 C with bcs
-  passives: 76.47 dB against 78 on the schematic (`make crossings`, `doc/crossings.md`).
-- The bootstrapped switches' device stress exceeds vdd at clock edges, with stress_v at 1.416 V at
-  fast (vdd 1.32 V). It is not fixed and not shown harmless.
-- CI exceeds its budget of 12,000 core-seconds. The CI run of 11eb994 took 14,248 (2388 s of wall
-  time on 8 cores), of which the 40 mismatch samples took 6,835.
+- ota_gain_slow_stretch (a stretch row, it gates nothing) is unmet at slow_hot: 82.20 dB against 85.
+- swing_gain_db fell by 0.5 to 0.8 dB at the cold corners and crossings with the booster references
+  that follow Vdsat (88.5 dB at slow, 89.0 dB before), where the plan asks that it not fall.
+- The boost loops reach 47.0 deg and 1.20 at worst on the extracted core over the corners and
+  crossings, against the plan's goal of 55 deg and 1.3 (the rows, 45 deg and 1.0, are met).
+- signoff's extraction gives the top-plate dummies of the MDAC network unequal junction areas on xp
+  and xn, worth about 18 uV of residue offset (a tool item).
 
 These items stand in `signoff/pending`.
 
 ## Plots
 
-Each plot below was made from the CI run of 11eb994 by
+Each plot below was made from the CI run of 16dd71c by
 
-    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of 11eb994"
+    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of 16dd71c"
 
 where CLONE is the clean clone that CI ran in. The generator reads the benches' logs with the readers of the post
 scripts in `benches/post/`, and it needs matplotlib.
@@ -163,23 +174,23 @@ scripts in `benches/post/`, and it needs matplotlib.
 ![Residue at typical](residue_typical.png)
 
 `doc/residue_typical.png` shows the residue at typical against the input: the residue bench's 13
-sweep points on transistors (core extracted), the model's residue at the same inputs from the
+sweep points on transistors (drawn cells extracted), the model's residue at the same inputs from the
 `model_fit` run, and 2 Vin - D Vref. The lower axes give the transistors' error against the 1.0 mV of
 residue_error and the model's difference from the transistors.
 
 ![Tone spectrum at typical](tone_spectrum_typical.png)
 
 `doc/tone_spectrum_typical.png` shows the spectrum of the 32 held samples (Vres + D Vref)/2 of the
-tone bench at typical and their SFDR of 91.4 dB (core extracted). The record holds 15 periods of
+tone bench at typical and their SFDR of 88.2 dB (drawn cells extracted). The record holds 15 periods of
 9.375 MHz.
 
 ![Mismatch thresholds](mismatch_thresholds.png)
 
 `doc/mismatch_thresholds.png` shows both comparator thresholds of each of the 40 mismatch samples at
-slow, against +-125 mV and the +-60 mV band of threshold_offset (core extracted).
+slow, against +-125 mV and the +-60 mV band of threshold_offset (drawn cells extracted).
 
 ![Loop figures](loop_figures.png)
 
 `doc/loop_figures.png` shows the loop gain T (magnitude and phase) of the loop bench at the four
-corners (core extracted), with each crossover and its phase margin marked. The loop deck writes the
+corners (OTA core and MDAC network extracted), with each crossover and its phase margin marked. The loop deck writes the
 curve to `loop_gain.txt` in its run folder.

@@ -771,3 +771,9 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   the tolerance changes which side of that band a step lands on. The rows have 30 mV of margin (worst
   threshold 29 mV against 60, residue_peak 306 mV against 500), so the deck takes the looser
   tolerance for the CI budget.
+- The CI run of 16dd71c (clean clone, 8 cores) took 5,803 core-seconds and 1073 s, which `.ci/run`
+  prints as 23.8 mean residue runs against the budget of 30: mismatch 1,779 (44 a sample), tone 1,298,
+  residue 1,217, model 542, model_fit 245, startup 219, the drawn comparator's bench 155, loop 90, the
+  drawn OTA core's bench 80, flow 62. That host is faster than the one of the CI run of 11eb994 (a
+  residue run took 243 core-seconds on average against 449), which is why the budget counts in
+  residue runs.
