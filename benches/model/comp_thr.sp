@@ -2,16 +2,18 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param va = 0.125 vb = -0.125
+.param t_ramp = 5n
 .csparam vdd = {vdd}
-* rshunt as in the comp block bench, for the floating top plates at slow
-.options method=gear reltol=1e-4 noinit rshunt=1e12
+.options method=gear reltol=1e-4 noinit
 
 * SUPPLIES AND REFERENCES
-Vdd vdd 0 {vdd}
+* Every source ramps from zero, so the operating point is the zero solution (the top plates float and
+* the latches balance in any other one), and the opening p2 resets the threshold networks after it.
+Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vss vss 0 0
-Vcm0 cm0 0 {vdd/2}
-Vrp0 rp0 0 {vdd/2+0.25}
-Vrn0 rn0 0 {vdd/2-0.25}
+Vcm0 cm0 0 pwl(0 0 {t_ramp} {vdd/2})
+Vrp0 rp0 0 pwl(0 0 {t_ramp} {vdd/2+0.25})
+Vrn0 rn0 0 pwl(0 0 {t_ramp} {vdd/2-0.25})
 Rcm cm0 vcm 50
 Rrp rp0 vrefp 50
 Rrn rn0 vrefn 50
@@ -20,21 +22,21 @@ Crp vrefp 0 20p
 Crn vrefn 0 20p
 
 * PHASES
-* Each run starts from the operating point in p2 with the threshold networks reset, so p2 ends at
-* 4 ns. p1 keeps its full 24 ns, as a 14 ns p1 moved the thresholds by 1 to 2 mV.
-Vp1 p1s 0 pulse(0 {vdd} 5n 100p 100p 23.9n 50n)
-Vp1e p1es 0 pulse(0 {vdd} 5n 100p 100p 23.4n 50n)
-Vp2 p2s 0 pwl(0 {vdd} 3.9n {vdd} 4n 0)
+* Each run opens with a short p2 that resets the threshold networks once the supplies are up, so p2
+* ends at 9 ns. p1 keeps its full 24 ns, as a 14 ns p1 moved the thresholds by 1 to 2 mV.
+Vp1 p1s 0 pulse(0 {vdd} 10n 100p 100p 23.9n 50n)
+Vp1e p1es 0 pulse(0 {vdd} 10n 100p 100p 23.4n 50n)
+Vp2 p2s 0 pwl(0 0 {t_ramp} {vdd} 8.9n {vdd} 9n 0)
 Rp1 p1s p1 50
 Rp1e p1es p1e 50
 Rp2 p2s p2 50
 
 * INPUTS
 * one differential pair for each comparator
-Vipa ipas cm0 dc {va/2}
-Vina inas cm0 dc {-va/2}
-Vipb ipbs cm0 dc {vb/2}
-Vinb inbs cm0 dc {-vb/2}
+Vipa ipas cm0 pwl(0 0 {t_ramp} {va/2})
+Vina inas cm0 pwl(0 0 {t_ramp} {-va/2})
+Vipb ipbs cm0 pwl(0 0 {t_ramp} {vb/2})
+Vinb inbs cm0 pwl(0 0 {t_ramp} {-vb/2})
 Ripa ipas vinpa 50
 Rina inas vinna 50
 Ripb ipbs vinpb 50
@@ -80,9 +82,9 @@ while k < 7
   alterparam va = $&ma
   alterparam vb = $&mb
   reset
-  tran 100p 30.5n
-  meas tran dpa find v(dp) at=30.5n
-  meas tran dmb find v(dm) at=30.5n
+  tran 100p 35.5n
+  meas tran dpa find v(dp) at=35.5n
+  meas tran dmb find v(dm) at=35.5n
   let da = dpa gt vmid
   let db = dmb gt vmid
   echo "STEP $&k $&ma $&da $&mb $&db"

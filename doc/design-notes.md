@@ -777,3 +777,14 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   drawn OTA core's bench 80, flow 62. That host is faster than the one of the CI run of 11eb994 (a
   residue run took 243 core-seconds on average against 449), which is why the budget counts in
   residue runs.
+
+## Shunt on every node, the model's comparator deck
+- The model bench's comparator deck (`benches/model/comp_thr.sp`) still set rshunt = 1e12 for the
+  floating top plates at slow. Its sources now ramp from zero as the comparator bench's do, and the
+  opening p2 that resets the threshold networks runs to 9 ns in place of 4 ns, so each bisection run
+  takes 35.5 ns. At slow and fast (`signoff sim signoff/shira.toml model --corner slow,fast`) the
+  offsets came out -3.5/+2.5 and -7.5/+4.5 mV against -2.5/-2.5 and -7.5/-0.5 mV before, and
+  model_sndr stayed at 60.75 and 60.45 dB. The drawn comparator's own bench gives -0.6/+0.1 and
+  -7.2/+4.0 mV at those corners (its threshold errors as offsets), so the fast corner now agrees with
+  it better and the slow one a little worse, at the deck's 1 mV resolution.
+
