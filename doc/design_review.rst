@@ -251,4 +251,6 @@ them.
        notes); ``tests/test_merge_fingers.py`` with fingers of both orientations
      - handled: the drawn comparator's thresholds sit 2 to 8 mV further out than the schematic's at
        typical, slow_hot and fast (2 mV in at slow), with offsets of 1.5 mV or less; the drawn
-       junctions move them, not the wiring
+       junctions move them, not the wiring. The residue bench without mismatch gives 0.092, 0.188,
+       0.070 and 0.155 mV on the schematic against 0.100, 0.179, 0.117 and 0.138 mV extracted (CI run
+       of 16dd71c)

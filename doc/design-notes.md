@@ -788,3 +788,14 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   -7.2/+4.0 mV at those corners (its threshold errors as offsets), so the fast corner now agrees with
   it better and the slow one a little worse, at the deck's 1 mV resolution.
 
+## Schematic against extraction, without mismatch
+- The residue bench at the four corners with every drawn cell as schematic (`signoff sim
+  signoff/shira.toml residue --schematic`, the MDAC network and the comparators without their
+  estimated wire loads) gave error_mv 0.092, 0.188, 0.070 and 0.155 mV at typical, slow, slow_hot and
+  fast, against 0.100, 0.179, 0.117 and 0.138 mV on the extraction in the CI run of 16dd71c, and
+  power 1.670 mW at typical against 1.684. No sweep point was missed on either.
+- stress_v on that schematic reached 1.628 V at fast, 22 mV under the 1.65 V row, against 1.489 V on
+  the extraction. Without wiring capacitance the feedback switches' boot nodes move faster at q2's
+  falling edge. The row judges the extraction, but a schematic copy of the MDAC network (the switch
+  block bench, the range crossings before the drawn cells) sits close to the limit at fast.
+
