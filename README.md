@@ -32,7 +32,7 @@ stage simulates them extracted from their layouts.
 
 ## Results
 
-The table gives the worst value of each row at each corner from the CI run of 16dd71c (clean clone,
+The table gives the worst value of each row at each corner from the CI run of 384d1d3 (clean clone,
 empty HOME, 8 cores, 2026-12-22): `signoff run` on `signoff/shira.toml`, `signoff/ota.toml` and
 `signoff/comp.toml`, all three `SIGNOFF PASS`, tabulated by `scripts/results_table.py` from their
 `spec/values.csv`. Every transistor row of the stage is simulated with the drawn cells (`shira_ota`
@@ -84,7 +84,7 @@ row holds, ota_gain at ff, 1.08 V, 85 C with bcs passives included (80.74 dB).
 
 The residue at typical: the residue bench's 13 sweep points on transistors, the model's residue at the
 same inputs (`model_fit`) and 2 Vin - D Vref, with the transistors' error against the 1.0 mV row and
-the model's difference from them (CI run of 16dd71c, drawn cells extracted; `make plots`,
+the model's difference from them (CI run of 384d1d3, drawn cells extracted; `make plots`,
 `doc/plots/plots.py`).
 
 ## Layout
@@ -121,21 +121,24 @@ LVS and the drawn comparator's own threshold row.
 
 ## Measures
 
-- CI (clean clone of 16dd71c, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/shira.toml` (22 of
-  22 rows, 3 of 3 planted faults), `signoff/ota.toml` and `signoff/comp.toml`, 1073 s of wall time and
-  5,803 core-seconds (user and system time of every process of `.ci/run`), which `.ci/run` prints as
-  23.8 mean residue runs (the five residue runs of the same CI took 243 core-seconds each on
-  average), within the budget of 30.
-- Core-seconds by bench in that run: mismatch 1,779 (40 samples, 44 a sample), tone 1,298, residue
-  1,217 (four corners and the comparator fault's rerun), model 542 (four corners and the model
-  fault's four), model_fit 245, startup 219, the drawn comparator's `comp` bench 155, loop 90, the
-  drawn OTA core's `ota` bench 80, flow 62, logic 2.
+- CI (clean clone of 384d1d3, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/shira.toml` (22 of
+  22 rows, 3 of 3 planted faults), `signoff/ota.toml` and `signoff/comp.toml`, 1219 s of wall time and
+  6,505 core-seconds (user and system time of every process of `.ci/run`), which `.ci/run` prints as
+  28.6 mean residue runs (the five residue runs of the same CI took 227 core-seconds each on
+  average), within the budget of 30. Clean-clone CI runs of 16dd71c and 020b9ef, with the same
+  simulations but for the model bench's comparator deck, gave the same `values.csv` in 1073 s and
+  982 s, 23.8 and 24.2 mean residue runs: the multiple moves by a sixth from run to run with the
+  machine's load.
+- Core-seconds by bench in that run: mismatch 2,285 (40 samples, 57 a sample), tone 1,567, residue
+  1,137 (four corners and the comparator fault's rerun), model 667 (four corners and the model
+  fault's four), model_fit 296, startup 135, the drawn comparator's `comp` bench 110, loop 64, the
+  drawn OTA core's `ota` bench 64, flow 77, logic 2.
 - Model parameters (`model` bench, block decks on the stage's netlist; typical, slow, slow_hot, fast):
   eps 1.56e-4, 1.11e-4, 2.45e-4, 0.94e-4; tau 1.41, 1.60, 1.86, 1.12 ns; slew 0.188, 0.180, 0.154,
-  0.230 V/ns; comparator offsets -7.5/+5.5, -2.5/-2.5, -7.5/+3.5, -7.5/-0.5 mV; residue offset -0.015,
+  0.230 V/ns; comparator offsets -7.5/+5.5, -3.5/+2.5, -5.5/+3.5, -7.5/+4.5 mV; residue offset -0.015,
   0.047, -0.015, -0.009 mV; sampled noise 386, 325, 410, 367 uV rms at the residue (a `.noise`
   estimate: 180 uV from the sampling network and 341 uV from the amplify phase at typical); sndr_db
-  60.33, 60.75, 60.15, 60.45 (sfdr 84.4, 84.0, 83.7, 84.6 dB).
+  60.33, 60.75, 60.15, 60.45 (sfdr 84.4, 84.1, 83.7, 84.6 dB).
 - `model_fit` at typical: 0.054 mV at the read instant; at 28, 31 and 35 ns of the conversion the model
   misses the transistors by 180, 19.1 and 1.14 mV (an ideal model by 257, 28.3 and 1.77), because the
   next stage's held sample pulls the output toward the previous residue at the start of p2 and the

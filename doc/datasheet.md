@@ -36,7 +36,7 @@ are drawn, and every other block is a hand-written schematic.
 
 The benches drive each reference through 50 ohm with 20 pF of decoupling, and each phase through 50
 ohm with 100 ps edges. The power figures are from the residue bench (vdd alone, over the 26 sweep
-conversions, CI run of 16dd71c) and exclude the references and the bias current. Only the typical
+conversions, CI run of 384d1d3) and exclude the references and the bias current. Only the typical
 figure is a row.
 
 ## Timing
@@ -67,7 +67,7 @@ Each row of `signoff/shira.limits.toml`, the project's own switch_stress row, an
 corner. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot
 (ss, 1.08 V, 85 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
-Every row comes from the CI run of 16dd71c (clean clone, 8 cores, `signoff run` on
+Every row comes from the CI run of 384d1d3 (clean clone, 8 cores, `signoff run` on
 `signoff/shira.toml`, `signoff/ota.toml` and `signoff/comp.toml`, their `spec/values.csv`), which
 ended without an error and with `SIGNOFF PASS` for all three. The transistor rows' netlist is the
 drawn cells (the OTA with its four boosters, the CMFB, the MDAC network and the comparators)
@@ -132,7 +132,7 @@ and 0.043 mV at typical, slow, slow_hot and fast; OTA unity-gain frequency in th
 
 ## Model parameters
 
-The real-number model takes these from block simulations at each corner (CI run of 16dd71c). The
+The real-number model takes these from block simulations at each corner (CI run of 384d1d3). The
 sampled noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
@@ -141,11 +141,11 @@ devices are silent in transient.
 | eps (gain error) | 1.560e-4 | 1.111e-4 | 2.445e-4 | 0.937e-4 | |
 | tau | 1.410 | 1.602 | 1.859 | 1.120 | ns |
 | sr | 0.1884 | 0.1798 | 0.1543 | 0.2303 | V/ns |
-| off_hi | -7.5 | -2.5 | -7.5 | -7.5 | mV |
-| off_lo | +5.5 | -2.5 | +3.5 | -0.5 | mV |
+| off_hi | -7.5 | -3.5 | -5.5 | -7.5 | mV |
+| off_lo | +5.5 | +2.5 | +3.5 | +4.5 | mV |
 | v_os | -0.015 | 0.047 | -0.015 | -0.009 | mV |
 | sampled noise (`.noise` estimate) | 385.5 | 325.3 | 410.4 | 366.5 | uV rms |
-| sfdr_db of the model run | 84.35 | 83.99 | 83.69 | 84.64 | dB |
+| sfdr_db of the model run | 84.35 | 84.09 | 83.69 | 84.64 | dB |
 | enob of the model run | 9.73 | 9.80 | 9.70 | 9.75 | bits |
 
 At typical the noise is 180 uV rms from the sampling network and 340.9 uV from the amplify phase.
@@ -164,9 +164,9 @@ These items stand in `signoff/pending`.
 
 ## Plots
 
-Each plot below was made from the CI run of 16dd71c by
+Each plot below was made from the CI run of 384d1d3 by
 
-    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of 16dd71c"
+    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of 384d1d3"
 
 where CLONE is the clean clone that CI ran in. The generator reads the benches' logs with the readers of the post
 scripts in `benches/post/`, and it needs matplotlib.

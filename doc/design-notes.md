@@ -671,6 +671,14 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
     with trap at slow, ran with gear at all four corners without rshunt (model_sndr 60.28, 60.77,
     60.08 and 60.42 dB).
   - rshunt is gone from `signoff/shira.toml` and `signoff/ota.toml`.
+- The model bench's comparator deck (`benches/model/comp_thr.sp`) still set rshunt = 1e12 for the
+  floating top plates at slow. Its sources now ramp from zero as the comparator bench's do, and the
+  opening p2 that resets the threshold networks runs to 9 ns in place of 4 ns, so each bisection run
+  takes 35.5 ns. At slow and fast (`signoff sim signoff/shira.toml model --corner slow,fast`) the
+  offsets came out -3.5/+2.5 and -7.5/+4.5 mV against -2.5/-2.5 and -7.5/-0.5 mV before, and
+  model_sndr stayed at 60.75 and 60.45 dB. The drawn comparator's own bench gives -0.6/+0.1 and
+  -7.2/+4.0 mV at those corners (its threshold errors as offsets), so the fast corner now agrees with
+  it better and the slow one a little worse, at the deck's 1 mV resolution.
 
 ## Device stress of the MDAC's boosted switches
 - stress_v first covered the four input switches only. It now also covers the boost circuits of the
@@ -777,25 +785,18 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   drawn OTA core's bench 80, flow 62. That host is faster than the one of the CI run of 11eb994 (a
   residue run took 243 core-seconds on average against 449), which is why the budget counts in
   residue runs.
-
-## Shunt on every node, the model's comparator deck
-- The model bench's comparator deck (`benches/model/comp_thr.sp`) still set rshunt = 1e12 for the
-  floating top plates at slow. Its sources now ramp from zero as the comparator bench's do, and the
-  opening p2 that resets the threshold networks runs to 9 ns in place of 4 ns, so each bisection run
-  takes 35.5 ns. At slow and fast (`signoff sim signoff/shira.toml model --corner slow,fast`) the
-  offsets came out -3.5/+2.5 and -7.5/+4.5 mV against -2.5/-2.5 and -7.5/-0.5 mV before, and
-  model_sndr stayed at 60.75 and 60.45 dB. The drawn comparator's own bench gives -0.6/+0.1 and
-  -7.2/+4.0 mV at those corners (its threshold errors as offsets), so the fast corner now agrees with
-  it better and the slow one a little worse, at the deck's 1 mV resolution.
+- The CI run of 384d1d3 gave the same `values.csv` in 1219 s and 6,505 core-seconds, 28.6 mean residue
+  runs (mismatch 2,285, tone 1,567, residue 1,137), and that of 020b9ef 24.2. The residue runs and
+  the long benches share the machine differently from run to run, so the multiple moves by about a
+  sixth. It stayed within the budget of 30 in all three.
 
 ## Schematic against extraction, without mismatch
 - The residue bench at the four corners with every drawn cell as schematic (`signoff sim
   signoff/shira.toml residue --schematic`, the MDAC network and the comparators without their
   estimated wire loads) gave error_mv 0.092, 0.188, 0.070 and 0.155 mV at typical, slow, slow_hot and
-  fast, against 0.100, 0.179, 0.117 and 0.138 mV on the extraction in the CI run of 16dd71c, and
+  fast, against 0.100, 0.179, 0.117 and 0.138 mV on the extraction in the CI runs of 16dd71c and 384d1d3, and
   power 1.670 mW at typical against 1.684. No sweep point was missed on either.
 - stress_v on that schematic reached 1.628 V at fast, 22 mV under the 1.65 V row, against 1.489 V on
   the extraction. Without wiring capacitance the feedback switches' boot nodes move faster at q2's
   falling edge. The row judges the extraction, but a schematic copy of the MDAC network (the switch
   block bench, the range crossings before the drawn cells) sits close to the limit at fast.
-
