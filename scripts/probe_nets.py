@@ -140,14 +140,21 @@ def resolve(probe, instances, cells):
         return None if flat in nodes else "%s has no instance %s and no net %s" % (cell, rest[0], flat)
 
 
+def load(path):
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ProbeError("can't read %s: %s" % (path, error))
+
+
 def netlists(config_path):
     """{cell: path} of the netlist that the configuration simulates for each cell, the parents and
-    the files of [spice] include."""
-    try:
-        with open(config_path, "rb") as f:
-            config = tomllib.load(f)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ProbeError("can't read %s: %s" % (config_path, error))
+    the files of [spice] include. The [[cell]] entries of the files it includes count too."""
+    config = load(config_path)
+    included = config.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        config.setdefault("cell", []).extend(load(os.path.join(ROOT, path)).get("cell", []))
     library = config.get("library", {})
     schematic = library.get("schematic", "cells/{cell}.spice")
     out = {}

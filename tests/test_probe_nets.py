@@ -91,3 +91,16 @@ def test_command_fails_on_a_miss(project):
     r = subprocess.run([sys.executable, str(script), "c.toml"], cwd=project, capture_output=True, text=True)
     assert r.returncode == 1
     assert "xt.xamp.m0" in r.stderr
+
+
+def test_cells_of_an_included_file_count(project):
+    config = project / "c.toml"
+    text = config.read_text()
+    cell = '[[cell]]\nname = "amp"\nextracted = "build/amp.merged.spice"\n'
+    config.write_text('include = ["shared.toml"]\n' + text.replace(cell, ""))
+    (project / "shared.toml").write_text(cell)
+    # mid is a net of the extraction only
+    assert misses(project, "Xt p n vdd 0 top\n.save v(xt.xamp.mid)\n") == []
+    (project / "shared.toml").unlink()
+    with pytest.raises(pn.ProbeError):
+        misses(project, "Xt p n vdd 0 top\n")

@@ -42,8 +42,8 @@ schematic with estimated wire loads; signoff calls such a mixed netlist "schemat
 column says where each figure comes from: transistors, the real-number model (`model/shira_stage.sv`,
 whose parameters the `model` bench takes from block simulations on that same netlist at each corner;
 `model_fit` compares it with the transistors), or the RTL (Icarus, and the stock OpenROAD flow,
-"configured"). switch_stress is a row of the project's own configuration (`signoff/shira.toml`), the
-1.2 V devices' 1.65 V. The last two rows are the drawn OTA core with the drawn MDAC network, and the
+"configured"). switch_stress is a row of the project's own configuration (`benches/stage_shared.toml`,
+which `signoff/shira.toml` includes), the 1.2 V devices' 1.65 V. The last two rows are the drawn OTA core with the drawn MDAC network, and the
 drawn comparator, alone ("layout"). Mismatch rows give the worst of 40 fixed-seed samples at slow.
 Stretch rows gate nothing (the OTA's gain at slow_hot, 82.20 dB, misses the stretch bound of 85).
 `doc/datasheet.md` gives every figure with its source and run; what is open is in `signoff/pending`.
@@ -190,10 +190,10 @@ met or not built yet, which CI prints.
   `flow/`: its OpenROAD-flow-scripts configuration and constraints; `benches/model/` and
   `benches/logic/`: the decks and testbenches of the `model`, `model_fit` and `logic` command benches
   (`benches/model.py`, `benches/model_fit.py`, `benches/logic.py`; the flow's is `benches/flow.py`).
-- `signoff/shira.toml`: cells (the drawn ones from their layouts), benches, the device-voltage row
-  and planted faults; `signoff/ota.toml`: the drawn OTA core and MDAC network (DRC, LVS, the OTA's
-  extracted gain, a layout fault); `signoff/comp.toml`: the drawn comparator (DRC, LVS, its
-  extracted thresholds);
+- `signoff/shira.toml`: cells, benches and planted faults, with the drawn cells' extraction and the
+  device-voltage row from `benches/stage_shared.toml`, which the range crossings share;
+  `signoff/ota.toml`: the drawn OTA core and MDAC network (DRC, LVS, the OTA's extracted gain, a
+  layout fault); `signoff/comp.toml`: the drawn comparator (DRC, LVS, its extracted thresholds);
   `signoff/*.limits.toml`: the locked limits (byte-equal copies of the specification's lock);
   `signoff/pending`: what is open.
 - `scripts/`: CI's bench times and budget (`bench_times.py`), the README's results table

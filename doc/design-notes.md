@@ -683,7 +683,7 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
 ## Device stress of the MDAC's boosted switches
 - stress_v first covered the four input switches only. It now also covers the boost circuits of the
   vcm DAC switches and the two feedback switches in `shira_sc`, which are the input switch's circuit
-  on other clocks. A row of `signoff/shira.toml` holds it to 1.65 V, the VGS limit of the 1.2 V
+  on other clocks. A row of the stage's configuration holds it to 1.65 V, the VGS limit of the 1.2 V
   devices in the SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2).
 - The residue bench at fast (schematic, `signoff sim signoff/shira.toml residue --corner fast`) read
   1.566 V, against 1.42 V from the input switches alone. A scratch copy of that run with each
