@@ -2,7 +2,7 @@ SHIRA comparator thresholds: both comparators clocked by the phase buffer, with 
 
 * the inputs hold one level (va1 = va2) through the run
 .param va1=0.125 va2=0.125 vb1=-0.125 vb2=-0.125
-.param t_ramp=5n
+.param t_ramp=5n t_p1=25n
 .csparam vdd={vdd}
 .options method=gear reltol=1e-4 noinit
 

@@ -1,5 +1,5 @@
 * SHIRA comparator bench fixture: both comparators, the phase buffer and the DAC control
-* The including deck sets va1, va2, vb1, vb2 and t_ramp.
+* The including deck sets va1, va2, vb1, vb2, t_ramp and t_p1, the start of p1.
 * SUPPLIES AND REFERENCES
 * Every source ramps from zero, so the operating point is the zero solution (the top plates float and
 * the latches balance in any other one). The first p2 resets the threshold networks after the ramp.
@@ -19,9 +19,9 @@ Crn vrefn 0 20p
 * PHASES
 * p2 first, so the threshold network starts from a reset
 * 100 ps edges through 50 ohm
-Vp1 p1s 0 PULSE(0 {vdd} 25n 100p 100p 23.9n 50n)
-Vp1e p1es 0 PULSE(0 {vdd} 25n 100p 100p 23.4n 50n)
-Vp2 p2s 0 PULSE(0 {vdd} 0 100p 100p 23.9n 50n)
+Vp1 p1s 0 PULSE(0 {vdd} {t_p1} 100p 100p 23.9n 50n)
+Vp1e p1es 0 PULSE(0 {vdd} {t_p1} 100p 100p 23.4n 50n)
+Vp2 p2s 0 PULSE(0 {vdd} 0 100p 100p {t_p1-1.1n} 50n)
 Rp1 p1s p1 50
 Rp1e p1es p1e 50
 Rp2 p2s p2 50

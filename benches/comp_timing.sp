@@ -1,7 +1,7 @@
 SHIRA comparator timing: both comparators and the DAC control logic, decisions at the thresholds +-10 mV
 
 .param va1=0.125 va2=0.125 vb1=-0.125 vb2=-0.125
-.param t_ramp=5n
+.param t_ramp=5n t_p1=25n
 .csparam vdd={vdd}
 .options method=gear reltol=1e-4 noinit
 

@@ -56,21 +56,15 @@ let sm = boost(v(xdut.xsc.gfp), v(xdut.xsc.tbfp), v(xdut.xsc.bbfp), v(xdut.xsc.p
 let stress_v = max(stress_v, sm)
 let sm = boost(v(xdut.xsc.gfn), v(xdut.xsc.tbfn), v(xdut.xsc.bbfn), v(xdut.xsc.pfn), v(xdut.xsc.xfn), v(xdut.q2), v(xdut.q2b), v(vdd))
 let stress_v = max(stress_v, sm)
-* the main devices and XM9 of each input switch on the input and capacitor nets
-foreach side sp fp sn fn
-  strcmp isp $side sp
-  strcmp isfp $side fp
-  let vin = v(vinn)
-  if $isp = 0
-    let vin = v(vinp)
+* the main devices and XM9 of each input switch (Cs and Cf of each side) on the input and capacitor nets
+foreach side p n
+  foreach cap s f
+    let vin = v(vin{$side})
+    let g = v(xdut.xsw{$cap}{$side}.g)
+    let bot = v(xdut.b{$cap}{$side})
+    let sm = max(max(pair(g, vin), pair(g, bot)), max(pair(vin, bot), pair(vin, v(xdut.xsw{$cap}{$side}.bb))))
+    let stress_v = max(stress_v, sm)
   end
-  if $isfp = 0
-    let vin = v(vinp)
-  end
-  let g = v(xdut.xsw{$side}.g)
-  let bot = v(xdut.b{$side})
-  let sm = max(max(pair(g, vin), pair(g, bot)), max(pair(vin, bot), pair(vin, v(xdut.xsw{$side}.bb))))
-  let stress_v = max(stress_v, sm)
 end
 * the main devices of the vcm and feedback switches and their XMV9, XMFP9 and XMFN9
 let sm = max(max(pair(v(xdut.xsc.gv), v(vcm)), pair(v(xdut.xsc.gv), v(xdut.bsp))), pair(v(xdut.xsc.gv), v(xdut.bsn)))

@@ -63,13 +63,12 @@ def netlist_label(path):
             extracted.add(m.group(1))
     if not extracted:
         return "schematic"
-    names, named = [], set()
+    names, rest = [], extracted - {"shira_boost_n", "shira_boost_p"}   # the boosters are inside shira_ota
     for name, cells in DRAWN:
         if all(cell in extracted for cell in cells):
             names.append(name)
-            named.update(cells)
-    names += sorted(extracted - named - {"shira_boost_n", "shira_boost_p"} if "OTA core" in names
-                    else extracted - named)
+            rest -= set(cells)
+    names += sorted(rest)
     listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
     return "%s extracted, other blocks schematic" % listed
 

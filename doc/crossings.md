@@ -36,9 +36,8 @@ row verdicts in `build/crossings/spec/table.md`:
 The configuration simulates the drawn cells (the OTA core, the MDAC network and the comparator) from
 their merged extraction, as `signoff/shira.toml` does, and every other block from its schematic. It
 also holds the device-voltage row (switch_stress, 1.65 V). Both come from `benches/stage_shared.toml`,
-which `signoff/shira.toml` includes too. At the crossings the
-`comp` bench runs the comparator's timing deck, which repeats the threshold bisection, so every
-comparator figure stays under one bench name.
+which `signoff/shira.toml` includes too. At the crossings the `comp` bench runs the comparator's timing
+deck, which repeats the threshold bisection, so every comparator figure stays under one bench name.
 
 ## Results
 

@@ -678,7 +678,9 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   offsets came out -3.5/+2.5 and -7.5/+4.5 mV against -2.5/-2.5 and -7.5/-0.5 mV before, and
   model_sndr stayed at 60.75 and 60.45 dB. The drawn comparator's own bench gives -0.6/+0.1 and
   -7.2/+4.0 mV at those corners (its threshold errors as offsets), so the fast corner now agrees with
-  it better and the slow one a little worse, at the deck's 1 mV resolution.
+  it better and the slow one a little worse, at the deck's 1 mV resolution. The deck now takes its
+  circuit from the comparator bench's fixture (`benches/comp_fixture.sp`, with p1 from 10 ns), with
+  the same offsets and SNDR at slow and fast.
 
 ## Device stress of the MDAC's boosted switches
 - stress_v first covered the four input switches only. It now also covers the boost circuits of the
@@ -789,6 +791,12 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   runs (mismatch 2,285, tone 1,567, residue 1,137), and that of 020b9ef 24.2. The residue runs and
   the long benches share the machine differently from run to run, so the multiple moves by about a
   sixth. It stayed within the budget of 30 in all three.
+
+## Results table
+- The README's table first showed the device-voltage row as a fault's name with no value.
+  `scripts/results_table.py` read the [[spec]] rows of a configuration until the end of the file, so
+  the [[fault]] entries after switch_stress overwrote its name. It now ends a row at the next table,
+  with a test.
 
 ## Schematic against extraction, without mismatch
 - The residue bench at the four corners with every drawn cell as schematic (`signoff sim
