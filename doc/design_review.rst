@@ -146,8 +146,8 @@ them.
        tried and not taken
      - ``.ci/run`` core-seconds; the tolerance runs in the design notes
      - handled: the CI run of 384d1d3 took 6,505 core-seconds and 1219 s on 8 cores, 28.6 mean residue
-       runs against the budget of 30 (finding N1) and within the 30 minutes (those of 16dd71c and
-       020b9ef 23.8 and 24.2 runs). The mismatch deck at
+       runs against the budget of 30 (finding N1) and within the 30 minutes (those of 16dd71c, 020b9ef
+       and f2f65e0 23.8, 24.2 and 22.7 runs). The mismatch deck at
        reltol 2e-4 with chgtol 3e-14 (1.5x faster, 22 of 24 thresholds equal in 12 samples at slow)
        made the difference: mismatch 1,779, tone 1,298, residue 1,217 core-seconds. The earlier budget
        of 12,000 core-seconds had stayed out of reach after four attempts on a slower host (14,248 in

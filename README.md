@@ -125,10 +125,11 @@ LVS and the drawn comparator's own threshold row.
   22 rows, 3 of 3 planted faults), `signoff/ota.toml` and `signoff/comp.toml`, 1219 s of wall time and
   6,505 core-seconds (user and system time of every process of `.ci/run`), which `.ci/run` prints as
   28.6 mean residue runs (the five residue runs of the same CI took 227 core-seconds each on
-  average), within the budget of 30. Clean-clone CI runs of 16dd71c and 020b9ef, with the same
-  simulations but for the model bench's comparator deck, gave the same `values.csv` in 1073 s and
-  982 s, 23.8 and 24.2 mean residue runs: the multiple moves by a sixth from run to run with the
-  machine's load.
+  average), within the budget of 30. The clean-clone CI of f2f65e0, the latest commit with code in
+  it, gave the same `values.csv` and model parameters in 1046 s and 5,629 core-seconds, 22.7 mean
+  residue runs. Those of 16dd71c and 020b9ef, with the same simulations but for the model bench's
+  comparator deck, gave the same `values.csv` in 1073 s and 982 s, 23.8 and 24.2 mean residue runs:
+  the multiple moves by a sixth from run to run with the machine's load.
 - Core-seconds by bench in that run: mismatch 2,285 (40 samples, 57 a sample), tone 1,567, residue
   1,137 (four corners and the comparator fault's rerun), model 667 (four corners and the model
   fault's four), model_fit 296, startup 135, the drawn comparator's `comp` bench 110, loop 64, the

@@ -790,7 +790,8 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
 - The CI run of 384d1d3 gave the same `values.csv` in 1219 s and 6,505 core-seconds, 28.6 mean residue
   runs (mismatch 2,285, tone 1,567, residue 1,137), and that of 020b9ef 24.2. The residue runs and
   the long benches share the machine differently from run to run, so the multiple moves by about a
-  sixth. It stayed within the budget of 30 in all three.
+  sixth. It stayed within the budget of 30 in all three, and in that of f2f65e0 (22.7 runs, 1046 s,
+  the same `values.csv` and model parameters as 384d1d3).
 
 ## Results table
 - The README's table first showed the device-voltage row as a fault's name with no value.
