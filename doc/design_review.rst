@@ -78,16 +78,16 @@ them.
      - beta of 0.45 was a best case
      - medium
      - beta taken from the netlist by ``loop``
-     - ``loop`` beta and unity-gain frequency at every corner
+     - ``loop`` beta (read at 1 kHz) and the loop's crossover at every corner
      - handled: beta 0.25 to 0.32, below the planned 0.40 (the input pair adds ~0.4 pF a side); beta f_u
        still at least 83 MHz at slow_hot against the 67 MHz settling budget
    * - R9
      - the load tally left out the wcs caps and the OTA's own output
      - medium
      - load of ~2 pF per side in ``loop``; OTA at ~1.0 mA
-     - ``residue`` power_mw at typical; ``loop`` ugf_mhz
-     - handled: power_mw 1.64 at typical; ugf_mhz 304 typical, 241 slow_hot (CI run of bf49cfe, OTA core
-       extracted)
+     - ``residue`` power_mw at typical; ``loop`` and ``residue`` with that load at every corner
+     - handled: power_mw 1.64 at typical (CI run of bf49cfe, OTA core extracted); loop_pm and
+       residue_error met at every corner with that load (CI run of 384d1d3, drawn cells extracted)
    * - R10
      - CI time had no budget (40 whole-stage mismatch samples)
      - medium

@@ -13,9 +13,9 @@ set_timing_derate -late 1.05 -cell_delay -net_delay
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
 set_load 0.010 [all_outputs]
 
-# The conversion clock rises with p1. The comparators decide when p1e falls (23.5 ns) and their
-# outputs are valid from 1 ns later until the next p1e fall, so dhi and dlo arrive by 26 ns (1.5 ns
-# margin) and never change less than 23.5 ns after an edge.
+# The conversion clock rises with p1. The comparators decide after p1e falls (23.5 ns), and 26 ns is
+# the budget for the decision and its pins. dhi and dlo hold until the next p1e fall, so they never
+# change less than 23.5 ns after an edge.
 set_input_delay -clock clk -max 26.0 [get_ports {dhi dlo}]
 set_input_delay -clock clk -min 23.5 [get_ports {dhi dlo}]
 

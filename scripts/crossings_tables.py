@@ -12,7 +12,7 @@ FIGURES = {
              ("cm_pm_deg", "cm_pm >= 45"), ("boost_speed_ratio", "boost_speed >= 1.0"), ("swing_gain_db", ""),
              ("swing_sink_margin", ""), ("swing_cascode_margin", ""), ("swing_psource_margin", ""),
              ("swing_pcascode_margin", ""), ("op_ok", ""), ("sat_margin", ""), ("src_margin", ""),
-             ("out_cm_err_mv", ""), ("beta", ""), ("t_db", ""), ("ugf_mhz", ""), ("loop_ugf_mhz", ""),
+             ("out_cm_err_mv", ""), ("beta", ""), ("t_db", ""), ("loop_ugf_mhz", ""),
              ("cm_t_db", ""), ("idd_ua", "")],
     "comp": [("thr_hi_mv", ""), ("thr_lo_mv", ""), ("threshold_error_mv", ""), ("wrong_decisions", ""),
              ("delay_ps", ""), ("dout_ps", ""), ("dac_delay_ps", ""), ("bbm_ps", ""), ("q2gate_ps", ""),

@@ -5,7 +5,8 @@ converter of a radio receiver chip) on IHP SG13G2 at a 1.2 V core supply (1.08 t
 85 C). It samples a 1.0 Vpp differential input, decides D in {-1, 0, +1} with two comparators at
 +-Vref/4, and amplifies the residue 2 Vin - D Vref (Vref = 0.5 V) with a flip-around switched-capacitor
 MDAC. Its folded-cascode OTA is gain-boosted (an auxiliary amplifier on each of its four cascodes), so
-the residue is accurate to 1 mV at every corner without calibration.
+the residue is within 1 mV of 2 Vin - D Vref at every corner without gain calibration and without
+mismatch; mismatch adds an offset to the residue.
 
 ## Block diagram
 
@@ -149,8 +150,8 @@ LVS and the drawn comparator's own threshold row.
   23.66 ns, hold slack 0.19 ns (worst of the slow and fast corners, 5% derate), 0 route violations,
   2313.4 um2 of cells.
 - Other figures of the same run: stress_v 1.357 V typical, 1.220 V slow, 1.225 V slow_hot, 1.489 V
-  fast; overload_error_mv 0.057, 0.147, 0.076, 0.043; loop beta 0.26 to 0.32, OTA unity-gain
-  frequency 246 MHz at slow_hot; swing_gain_db 86.0, 88.5, 79.0, 91.5 dB; power at typical 1.684 mW.
+  fast; overload_error_mv 0.057, 0.147, 0.076, 0.043; loop beta 0.26 to 0.32 (read at 1 kHz);
+  swing_gain_db 86.0, 88.5, 79.0, 91.5 dB; power at typical 1.684 mW.
 
 ## Set-up and use
 

@@ -53,12 +53,14 @@ non-overlap both ways.
 - The residue is read at 48.4 ns of the conversion, 0.1 ns before the next stage's top plates open
   (its p2e falls at 48.5 ns). Every residue figure below is taken at this instant.
 - The comparators are clocked from the top-plate switches' gate drive, inverted, so they decide just
-  after p1e falls. dhi and dlo are valid from 1 ns after p1e falls until the next fall of p1e, and D
-  must reach the DAC switch gates within the 1 ns before p2 rises.
-- The comparator's timing deck (`benches/comp_timing.sp`) gives on the extracted comparator 458 ps at
-  typical and 788 ps at slow from the comparator clock's rise to the comparator's output, and 569 and
-  957 ps to the dhi and dlo pins (`signoff sim` of `signoff/comp.toml` with that deck, not CI). The
-  slowest crossing, ss_pass_bcs, gives 793 ps (`doc/crossings.md`).
+  after p1e falls. dhi and dlo change 569 ps (typical) and 957 ps (slow) after the comparator clock
+  rises for inputs 10 mV from a threshold, and later for inputs nearer a threshold. They hold until
+  the next fall of p1e, so they are captured at the next rise of p1, as `shira_align` does.
+- The comparator's timing deck (`benches/comp_timing.sp`) gives on the extracted comparator, with
+  inputs 10 mV from each threshold, 458 ps at typical and 788 ps at slow from the comparator clock's
+  rise to the comparator's output, and 569 and 957 ps to the dhi and dlo pins (`signoff sim` of
+  `signoff/comp.toml` with that deck, not CI). The slowest crossing, ss_pass_bcs, gives 793 ps
+  (`doc/crossings.md`).
 
 ## Figures
 
@@ -111,6 +113,8 @@ flow.
 | comp_alone_threshold | <= 60 | 7.69 | 0.611 | 5.493 | 7.202 | mV | layout |
 
 Notes on the table:
+- residue_error, like every transistor row but the two mismatch rows (threshold_offset and
+  residue_range), is simulated without mismatch.
 - The SNDR is taken over 4096 coherent samples of a 9.37988 MHz full-scale tone with an ideal 9-bit
   back-end and the correction RTL.
 - model_agreement is the worst of the 13 sweep points at the read instant. At 28, 31 and 35 ns of the
@@ -127,8 +131,7 @@ Notes on the table:
   devices (SG13G2 Process Specification, Rev. 1.2, sections 2.1 and 2.2).
 
 Other figures of the same run (drawn cells extracted, not rows): overload_error_mv 0.057, 0.147, 0.076
-and 0.043 mV at typical, slow, slow_hot and fast; OTA unity-gain frequency in the loop 308.2, 348.6,
-246.4 and 403.6 MHz; swing_gain_db 86.0, 88.5, 79.0 and 91.5 dB.
+and 0.043 mV at typical, slow, slow_hot and fast; swing_gain_db 86.0, 88.5, 79.0 and 91.5 dB.
 
 ## Model parameters
 
