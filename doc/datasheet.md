@@ -56,11 +56,10 @@ non-overlap both ways.
   after p1e falls. dhi and dlo change 569 ps (typical) and 957 ps (slow) after the comparator clock
   rises for inputs 10 mV from a threshold, and later for inputs nearer a threshold. They hold until
   the next fall of p1e, so they are captured at the next rise of p1, as `shira_align` does.
-- The comparator's timing deck (`benches/comp_timing.sp`) gives on the extracted comparator, with
-  inputs 10 mV from each threshold, 458 ps at typical and 788 ps at slow from the comparator clock's
-  rise to the comparator's output, and 569 and 957 ps to the dhi and dlo pins (`signoff sim` of
-  `signoff/comp.toml` with that deck, not CI). The slowest crossing, ss_pass_bcs, gives 793 ps
-  (`doc/crossings.md`).
+- The comparator's timing deck (`benches/comp_timing.sp`, `signoff sim` of `signoff/comp.toml`, not
+  CI) gives those pin figures on the extracted comparator, and, with inputs 10 mV from each
+  threshold, 458 ps at typical and 788 ps at slow from the comparator clock's rise to the
+  comparator's output. The slowest crossing, ss_pass_bcs, gives 793 ps (`doc/crossings.md`).
 
 ## Figures
 
