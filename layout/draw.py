@@ -292,9 +292,42 @@ def cap(d, x, y, side, top_net, bottom_net, size, middle=None, low=None):
     return (top_net, stub, middle), (bottom_net, plate, low)
 
 
+LU_B = 19.5  # LU.b allows 20 um from any part of an NMOS diffusion to a ptap1 strip, less 0.5 um spare
+
+
+def tied_rows(d, specs, x0, top, above, strap=SD_STRAP):
+    """NMOS rows from the top down, 0.6 um apart, with a ptap1 strip between two rows wherever a part of a
+    diffusion would otherwise lie more than LU_B from every strip. A run of rows between two strips is
+    within reach of both when the strips are at most 2 LU_B apart; above is the lower edge of the strip
+    over the first row (None: there is none, and the first run has only the strip below it).
+    Returns the rows and the lower edges of the strips drawn between them."""
+    rows, ties, y, ceiling, run_top = [], [], top, above, None
+    for spec in specs:
+        for attempt in range(2):
+            row = stack(d, [spec], x0, y, strap=strap)[0]
+            strip_top = row.bottom() - 0.6  # the strip that would close the run under this row
+            if ceiling is None:
+                highest = row.y + row.finger if run_top is None else run_top
+                fits = highest - strip_top <= LU_B
+            else:
+                fits = ceiling - strip_top <= 2 * LU_B
+            if fits:
+                break
+            if attempt or not rows:
+                raise ValueError(f"a {row.finger} um row does not fit between two ptap1 strips (LU.b)")
+            ties.append(snap(rows[-1].bottom() - 1.6))
+            ceiling, y = ties[-1], ties[-1] - 0.6
+        if ceiling is None and run_top is None:
+            run_top = row.y + row.finger  # the highest diffusion of a run with no strip above
+        rows.append(row)
+        y = row.bottom() - 0.6
+    return rows, ties
+
+
 class Block:
     """PMOS rows in an n-well with an ntap1 strip above, between and below them (LU.a: a tie within 20 um),
-    then NMOS rows between ptap1 strips. Rows are laid out at once; draw() needs the tracks."""
+    then NMOS rows between ptap1 strips, with more strips between them where LU.b needs one (tied_rows).
+    Rows are laid out at once; draw() needs the tracks."""
 
     def __init__(self, d, upper, lower, x0, top, well_net, body_net, well_gap=1.6, strap=SD_STRAP):
         self.d, self.well_net, self.body_net, self.x0 = d, well_net, body_net, x0
@@ -308,7 +341,10 @@ class Block:
                 self.ties.append(snap(row.bottom() - 1.6))
             low = self.ties[-1] - 0.5
         self.ptie = snap(low - well_gap - 1.0) if lower and upper else None
-        self.lower = stack(d, lower, x0, self.ptie - 0.6 if self.ptie else low - well_gap, strap=strap) if lower else []
+        self.lower, self.pties = [], []
+        if lower:
+            first = self.ptie - 0.6 if self.ptie else low - well_gap
+            self.lower, self.pties = tied_rows(d, lower, x0, first, self.ptie, strap=strap)
         self.right = max(row.extent()[1] for row in self.upper + self.lower)
         self.bottom = min(row.bottom() for row in self.upper + self.lower) - 1.6
         self.well_bottom = low
@@ -323,8 +359,8 @@ class Block:
             d.box(NWELL, self.x0 - 0.6, self.well_bottom, self.right + 0.6, self.top + 0.24)
         if self.lower:
             tap(d, "ptap1", self.x0, self.right, self.bottom, self.body_net)
-            if self.ptie:
-                tap(d, "ptap1", self.x0, self.right, self.ptie, self.body_net)
+            for y in ([self.ptie] if self.ptie else []) + self.pties:
+                tap(d, "ptap1", self.x0, self.right, y, self.body_net)
 
 
 def pmos(nf, length, source, drain, gate, level):

@@ -96,7 +96,9 @@ The OTA core as drawn by `layout/ota_core.py` (IHP PCells through klayout.db, wi
 helpers of `layout/draw.py`), rendered from its GDS by `make layout-png`. The input pair is four
 50 um units a side in ABBA/BAAB rows with dummies in its own n-well, the fold sinks and PMOS sources
 are interdigitated about the centre, each booster sits beside its cascode row, and the CMFB's four
-caps form one symmetric row. Routing is straight straps on a fixed track plan.
+caps form one symmetric row. Routing is straight straps on a fixed track plan. An ntap1 strip lies
+above and below every PMOS row, and ptap1 strips lie above and below each group of NMOS rows and
+between two rows wherever a part of a diffusion would otherwise be more than 19.5 um from one (LU.b).
 
 ![MDAC network](doc/mdac.png)
 
@@ -114,7 +116,7 @@ both mirrored about one axis. The latch's input pair and cross-coupled devices t
 each clock and supply has a track on either side, and the threshold caps form one symmetric row
 (xa and xb carry 8.67 and 8.74 fF of wiring, gp and gn 10.07 fF each).
 
-Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.86 x 173.63 um (22,721 um2),
+Areas (signoff's bounding boxes): `shira_ota` with its boosters 130.86 x 176.83 um (23,140 um2),
 `shira_cmfb` 65.40 x 36.46 um (2,384.5 um2), `shira_sc` 120.80 x 140.62 um (16,987 um2), `shira_comp`
 43.70 x 83.32 um (3,641.1 um2). `signoff run signoff/ota.toml` (the OTA core and the MDAC network)
 passes DRC (zero errors), LVS and its planted layout fault, and `signoff run signoff/comp.toml` DRC,

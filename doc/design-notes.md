@@ -460,6 +460,15 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   sat at 0.09 V. Each finger now equals the schematic's w/ng.
 - LU.a (n-well tie within 20 um). PMOS rows were too far from a tie, and an ntap strip now sits between
   each pair of PMOS rows.
+- LU.b (a substrate tie within 20 um of every part of an NMOS diffusion). `Block` put ptap1 strips only
+  above and below a block's NMOS rows. That left parts of the middle three of the five fold-sink rows of
+  `shira_ota` (10 um fingers) and the top of the m1/m2 row of `shira_boost_p` (drawn twice in
+  `shira_ota`) out of reach. The kit's deck flags only a diffusion with no part within reach, so
+  signoff's DRC passed them. `tied_rows` in `layout/draw.py` now adds a ptap1 strip between two NMOS
+  rows wherever a part would otherwise lie more than 19.5 um from every strip. That puts two more strips
+  among the sinks and one above the booster's tail device, and `shira_ota` becomes 176.83 um tall
+  (172.03 before). Only `shira_ota` and `shira_boost_p` changed. The loop bench at typical moved by at
+  most 0.03 deg (boost_pm_deg 56.31 against 56.28).
 - Beta read upside down. The loop bench reads beta in closed loop, where v(outp) is only about 1/T of
   the probe, so 2 fF from the OTA-side output track to the opposite input made beta read -0.034. The
   inputs moved to the far end of the track band from the outputs (0.003 fF left).
