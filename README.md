@@ -174,7 +174,7 @@ on the kit's ihp-sg13g2 platform), Python 3 with NumPy, and GNU make. `.ci/run` 
 `build/gds/`, `make extract` extracts them with their fingers merged and checks every net that a deck
 probes in them, and `make layout-png` renders `doc/ota_core.png`, `doc/mdac.png` and `doc/comp.png`;
 `make crossings JOBS=4` runs the comp, switch, loop and residue benches at the range crossings on the
-drawn cells' extraction (`benches/crossings.toml`, outside CI, about 2,700 core-seconds on the host
+drawn cells' extraction (`benches/crossings.toml`, outside CI, about 2,600 core-seconds on the host
 of the last run; results in `doc/crossings.md`, tables by `scripts/crossings_tables.py build/crossings`).
 `signoff run signoff/shira.toml` ends with its verdict: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not

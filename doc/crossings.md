@@ -41,7 +41,7 @@ deck, which repeats the threshold bisection, so every comparator figure stays un
 
 ## Results
 
-The tables below come from one `make crossings JOBS=4` run of the circuits of commit 252ac38 (the
+The tables below come from one `make crossings JOBS=8` run of the circuits of commit 371d410 (the
 extracted netlists of `make extract`), tabulated by `scripts/crossings_tables.py build/crossings`
 from each run's printed figures. signoff judged the included rows there, and every binding row is met
 at every crossing. Each block works at every crossing: no wrong decision, no missed sweep point,
@@ -52,11 +52,11 @@ README and the datasheet.
 
 | figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| error_mv | residue_error <= 1.0 | 0.264 | 0.189 | 0.241 | 0.149 | 0.166 | 0.149 | 0.103 | 0.214 | 0.094 |
+| error_mv | residue_error <= 1.0 | 0.264 | 0.189 | 0.242 | 0.149 | 0.166 | 0.149 | 0.103 | 0.216 | 0.094 |
 | missed_points | function <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| overload_error_mv |  | 0.05273 | 0.06485 | 0.03853 | 0.07513 | 0.082 | 0.0608 | 0.06842 | 0.1309 | 0.03746 |
+| overload_error_mv |  | 0.05275 | 0.06486 | 0.03857 | 0.07507 | 0.08201 | 0.06082 | 0.06843 | 0.1309 | 0.03748 |
 | overload_missed |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| out_cm_mv |  | 89 | 7.293 | 6.878 | 15.26 | 54.67 | 10.84 | 52.46 | 70.89 | 20.08 |
+| out_cm_mv |  | 88.96 | 7.29 | 6.886 | 15.26 | 54.84 | 10.82 | 52.47 | 70.99 | 20.14 |
 | power_mw |  | 1.844 | 1.568 | 1.997 | 1.508 | 1.473 | 1.501 | 1.457 | 1.472 | 1.876 |
 | stress_v | switch_stress <= 1.65 | 1.489 | 1.22 | 1.491 | 1.218 | 1.214 | 1.228 | 1.222 | 1.216 | 1.49 |
 
@@ -65,10 +65,10 @@ README and the datasheet.
 | figure | row | ss_cold_hi | ff_hot_lo | ff_hot_hi | sf_hot_lo | sf_cold_lo | fs_hot_lo | fs_cold_lo | ss_pass_bcs | ff_pass_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|
 | dc_gain_db | ota_gain >= 78 | 92.34 | 80.74 | 83.13 | 82.01 | 89.37 | 81.27 | 89.46 | 89.56 | 91.76 |
-| pm_deg | loop_pm >= 60 | 80.11 | 77.62 | 76.7 | 79.27 | 78.49 | 79.16 | 78.71 | 75.8 | 79.9 |
-| boost_pm_deg | boost_pm >= 45 | 47.01 | 62.15 | 58.6 | 62.73 | 52.86 | 61.67 | 52.42 | 51.31 | 48.45 |
-| cm_pm_deg | cm_pm >= 45 | 90.99 | 87.08 | 87.73 | 88.01 | 86.99 | 87.43 | 86.28 | 86.53 | 91.55 |
-| boost_speed_ratio | boost_speed >= 1.0 | 1.329 | 1.199 | 1.203 | 1.25 | 1.264 | 1.24 | 1.266 | 1.24 | 1.325 |
+| pm_deg | loop_pm >= 60 | 80.1 | 77.61 | 76.69 | 79.26 | 78.48 | 79.15 | 78.7 | 75.79 | 79.89 |
+| boost_pm_deg | boost_pm >= 45 | 47.04 | 62.17 | 58.62 | 62.72 | 52.89 | 61.69 | 52.45 | 51.34 | 48.48 |
+| cm_pm_deg | cm_pm >= 45 | 90.99 | 87.09 | 87.74 | 88.01 | 86.99 | 87.43 | 86.28 | 86.53 | 91.56 |
+| boost_speed_ratio | boost_speed >= 1.0 | 1.329 | 1.199 | 1.204 | 1.25 | 1.264 | 1.241 | 1.266 | 1.24 | 1.325 |
 | swing_gain_db |  | 91.76 | 78.01 | 82.54 | 78.74 | 88.43 | 78.35 | 88.49 | 88.6 | 91.17 |
 | swing_sink_margin |  | 0.01908 | -0.01286 | -0.01089 | -0.0007428 | 0.01588 | -0.007436 | 0.01477 | 0.01742 | 0.01505 |
 | swing_cascode_margin |  | 0.1754 | -0.01041 | 0.1086 | -0.02029 | 0.05605 | -0.01452 | 0.0559 | 0.05589 | 0.1763 |
@@ -77,7 +77,7 @@ README and the datasheet.
 | op_ok |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | sat_margin |  | 0.3652 | 0.2929 | 0.4096 | 0.2809 | 0.2393 | 0.265 | 0.1902 | 0.189 | 0.4326 |
 | src_margin |  | 0.01725 | 0.02833 | 0.03819 | 0.02715 | 0.007716 | 0.0271 | 0.006849 | 0.006186 | 0.01865 |
-| out_cm_err_mv |  | -8.967 | -8.802 | -9.425 | -9.309 | -7.922 | -9.032 | -7.764 | -7.942 | -8.248 |
+| out_cm_err_mv |  | -8.967 | -8.802 | -9.425 | -9.309 | -7.919 | -9.032 | -7.764 | -7.942 | -8.248 |
 | beta |  | 0.2997 | 0.2722 | 0.2605 | 0.299 | 0.287 | 0.3072 | 0.2909 | 0.2787 | 0.2903 |
 | t_db |  | 81.87 | 69.44 | 71.45 | 71.53 | 78.53 | 71.01 | 78.73 | 78.46 | 81.01 |
 | loop_ugf_mhz |  | 139.4 | 102.3 | 108.6 | 98.1 | 137.7 | 97.65 | 138.3 | 148.5 | 133.9 |
@@ -92,16 +92,16 @@ README and the datasheet.
 | thr_lo_mv |  | -118.8 | -122.9 | -127.1 | -121.9 | -123.2 | -121.2 | -119.8 | -124.6 | -121.2 |
 | threshold_error_mv |  | 7.202 | 9.155 | 8.911 | 7.446 | 2.563 | 7.202 | 6.225 | 0.855 | 6.713 |
 | wrong_decisions |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| delay_ps |  | 439.2 | 460.5 | 331.5 | 599.7 | 613.2 | 594.7 | 594.1 | 793.2 | 286.3 |
-| dout_ps |  | 546.1 | 589.3 | 422.2 | 737.9 | 748.9 | 738.6 | 733.5 | 955.1 | 361.9 |
+| delay_ps |  | 439.4 | 460.5 | 331.5 | 599.9 | 613.9 | 594.7 | 594.1 | 793.2 | 286.3 |
+| dout_ps |  | 546.2 | 589.3 | 422.2 | 738.1 | 749.5 | 738.6 | 733.5 | 955.1 | 361.9 |
 | dac_delay_ps |  | 656.2 | 633.3 | 458.5 | 800.8 | 801.1 | 847.6 | 840.4 | 989.3 | 455.7 |
 | bbm_ps |  | 79.6 | 68.3 | 42.8 | 84.6 | 96.8 | 106.4 | 118.3 | 144.8 | 45.8 |
 | q2gate_ps |  | 301.3 | 288.8 | 204 | 373.9 | 379.5 | 388.4 | 391.8 | 469 | 205.9 |
-| kick_fc |  | 1.085 | 0.5786 | 0.3232 | 0.8239 | 1.008 | 0.784 | 1.009 | 1.003 | 0.6301 |
+| kick_fc |  | 1.085 | 0.5786 | 0.3232 | 0.8239 | 1.006 | 0.784 | 1.009 | 1.003 | 0.6301 |
 | static_ua |  | 0.01191 | 0.4658 | 0.5854 | 0.1579 | 0.02244 | 0.1142 | 0.01516 | 0.2063 | 0.05292 |
 | edge_ps |  | 96.62 | 94.63 | 72.63 | 113 | 104.6 | 133 | 122.4 | 131 | 70.07 |
-| skew_ps |  | 50.6 | 50.33 | 35.68 | 60.78 | 61.53 | 70.67 | 69.51 | 80.7 | 34.7 |
-| gate_max_v |  | 1.418 | 1.153 | 1.405 | 1.153 | 1.158 | 1.157 | 1.162 | 1.163 | 1.41 |
+| skew_ps |  | 50.6 | 50.33 | 35.68 | 60.78 | 61.56 | 70.67 | 69.51 | 80.7 | 34.7 |
+| gate_max_v |  | 1.418 | 1.153 | 1.405 | 1.153 | 1.159 | 1.157 | 1.162 | 1.163 | 1.41 |
 
 ### Switch bench
 
@@ -154,7 +154,7 @@ These are not rows, but they go beyond the sign-off corners:
   of overdrive, on the extracted comparator (601 ps on the schematic at slow).
 - The drawn MDAC network raised the boosted feedback and vcm switches' on-resistance, to 242 Ohm at
   ss_pass_bcs (192 Ohm on the schematic with its estimated loads), as the extracted gate nets take
-  more of the boot caps' charge. The residue error there is 0.214 mV.
+  more of the boot caps' charge. The residue error there is 0.216 mV.
 - At the cold corners the first measured conversions still carry the output common mode of the
   supply ramp (out_cm_mv 89 mV at ss_cold_hi, 71 mV at ss_pass_bcs). The residue error stays within
   0.1 to 0.27 mV there, but the warm-up margin of the residue bench is thin at cold.
@@ -163,6 +163,5 @@ These are not rows, but they go beyond the sign-off corners:
 
 ## Run time
 
-The 36 runs took 2,687 core-seconds by their own records (residue 1,964, comp 520, loop 203; the switch
-deck records none) and 22 minutes with four runs side by side, on a host where a residue run at typical
-takes about 200 core-seconds.
+The 36 runs took 2,576 core-seconds by their own records (residue 1,892, comp 510, loop 175; the switch
+deck records none) and 7 minutes with eight runs side by side (`scripts/bench_times.py build/crossings`).
