@@ -127,8 +127,10 @@ XQQ qqd qqg qqs qdd sg13_lv_pmos w=140u l=0.2u ng=14
 .options method=gear reltol=1e-4
 .csparam vdd={vdd}
 * A guess for the signal path alone. The bias lines and the fold nodes get none, as the fold nodes
-* follow the replica references of shira_bias.
-.nodeset v(outp)={vcmv} v(outn)={vcmv} v(op)={vcmv} v(on)={vcmv} v(xp)=0.3 v(xn)=0.3 v(cmfb)=0.4
+* follow the replica references of shira_bias. The outputs' guess is the swing point (outp low): the
+* operating point at vcm converges from it as well, and at slow the swing point converges only from a
+* guess near it.
+.nodeset v(outp)={vcmv-0.25} v(outn)={vcmv+0.25} v(op)={vcmv-0.25} v(on)={vcmv+0.25} v(xp)=0.3 v(xn)=0.3 v(cmfb)=0.4
 + v(xota.gnp)=0.5 v(xota.gnn)=0.5 v(xota.gpp)={vdd-0.6} v(xota.gpn)={vdd-0.6} v(xota.tl)=0.8
 .control
 set num_threads=1

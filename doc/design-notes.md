@@ -469,6 +469,13 @@ from the schematic (transistors and kit passives, estimated wire loads) unless a
   among the sinks and one above the booster's tail device, and `shira_ota` becomes 176.83 um tall
   (172.03 before). Only `shira_ota` and `shira_boost_p` changed. The loop bench at typical moved by at
   most 0.03 deg (boost_pm_deg 56.31 against 56.28).
+- Swing point at slow. With the added ptap1 strips, Magic lists the core's devices in another order,
+  some with source and drain swapped. The loop deck's operating point with the outputs held at +-0.25 V
+  then failed at slow in every stepping, on the same circuit that converged before. The deck's nodeset
+  put the outputs at vcm. It now puts them at the swing point, which the operating point at vcm also
+  converges from. At typical, slow_hot, fast and the nine crossings, where both nodesets converge, the
+  loop bench's figures agree to four digits, except two swing margins at slow_hot that moved by 0.02
+  mV. At slow the swing gain is 88.51 dB, as on the layout without the strips.
 - Beta read upside down. The loop bench reads beta in closed loop, where v(outp) is only about 1/T of
   the probe, so 2 fF from the OTA-side output track to the opposite input made beta read -0.034. The
   inputs moved to the far end of the track band from the outputs (0.003 fF left).
