@@ -87,7 +87,7 @@ them.
      - load of ~2 pF per side in ``loop``; OTA at ~1.0 mA
      - ``residue`` power_mw at typical; ``loop`` and ``residue`` with that load at every corner
      - handled: power_mw 1.64 at typical (CI run of bf49cfe, OTA core extracted); loop_pm and
-       residue_error met at every corner with that load (CI run of 384d1d3, drawn cells extracted)
+       residue_error met at every corner with that load (CI run of d2dde97, drawn cells extracted)
    * - R10
      - CI time had no budget (40 whole-stage mismatch samples)
      - medium
@@ -145,9 +145,9 @@ them.
        the threshold +-1 mV points). The threshold search on the comparators in their stage context was
        tried and not taken
      - ``.ci/run`` core-seconds; the tolerance runs in the design notes
-     - handled: the CI run of 384d1d3 took 6,505 core-seconds and 1219 s on 8 cores, 28.6 mean residue
-       runs against the budget of 30 (finding N1) and within the 30 minutes (those of 16dd71c, 020b9ef
-       and f2f65e0 23.8, 24.2 and 22.7 runs). The mismatch deck at
+     - handled: the CI run of d2dde97 took 5,816 core-seconds and 1066 s on 8 cores, 24.8 mean residue
+       runs against the budget of 30 (finding N1) and within the 30 minutes (those of 384d1d3, 16dd71c,
+       020b9ef and f2f65e0 28.6, 23.8, 24.2 and 22.7 runs). The mismatch deck at
        reltol 2e-4 with chgtol 3e-14 (1.5x faster, 22 of 24 thresholds equal in 12 samples at slow)
        made the difference: mismatch 1,779, tone 1,298, residue 1,217 core-seconds. The earlier budget
        of 12,000 core-seconds had stayed out of reach after four attempts on a slower host (14,248 in
@@ -208,7 +208,7 @@ them.
        tests); residue runs side by side at typical and slow (design notes)
      - handled: the drawn MDAC network took 193.1 against 192.0 core-seconds at typical and 156.8
        against 156.9 at slow, the drawn comparators 192.7 against 206.0 at typical, so neither adds a
-       measurable cost; the CI run of 384d1d3 came to 28.6 mean residue runs (C1)
+       measurable cost; the CI run of d2dde97 came to 24.8 mean residue runs (C1)
    * - N2
      - a narrower bisection window would blind threshold_offset, since the post script never checked
        that the upper bound decided 1 and the lower 0
@@ -253,5 +253,5 @@ them.
      - handled: the drawn comparator's thresholds sit 2 to 8 mV further out than the schematic's at
        typical, slow_hot and fast (2 mV in at slow), with offsets of 1.5 mV or less; the drawn
        junctions move them, not the wiring. The residue bench without mismatch gives 0.092, 0.188,
-       0.070 and 0.155 mV on the schematic against 0.100, 0.179, 0.117 and 0.138 mV extracted (CI run
-       of 384d1d3)
+       0.070 and 0.155 mV on the schematic against 0.097, 0.178, 0.118 and 0.140 mV extracted (CI run
+       of d2dde97)

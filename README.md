@@ -33,8 +33,8 @@ stage simulates them extracted from their layouts.
 
 ## Results
 
-The table gives the worst value of each row at each corner from the CI run of 384d1d3 (clean clone,
-empty HOME, 8 cores, 2026-12-22): `signoff run` on `signoff/shira.toml`, `signoff/ota.toml` and
+The table gives the worst value of each row at each corner from the CI run of d2dde97 (clean clone,
+empty HOME, 8 cores, 2026-12-24): `signoff run` on `signoff/shira.toml`, `signoff/ota.toml` and
 `signoff/comp.toml`, all three `SIGNOFF PASS`, tabulated by `scripts/results_table.py` from their
 `spec/values.csv`. Every transistor row of the stage is simulated with the drawn cells (`shira_ota`
 with its four boosters, `shira_cmfb`, `shira_sc` and `shira_comp`) extracted from their layouts
@@ -51,23 +51,23 @@ Stretch rows gate nothing (the OTA's gain at slow_hot, 82.20 dB, misses the stre
 
 | row | limit | typical | slow | slow_hot | fast | unit | source | netlist |
 |---|---|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.1 | 0.179 | 0.117 | 0.138 | mV | transistors | schematic |
+| residue_error | <= 1.0 | 0.097 | 0.178 | 0.118 | 0.14 | mV | transistors | schematic |
 | function_typical | <= 0 | 0 |  |  |  | points | transistors | schematic |
 | function | <= 0 | 0 | 0 | 0 | 0 | points | transistors | schematic |
 | power | <= 4.0 | 1.684 |  |  |  | mW | transistors | schematic |
 | startup | <= 20 | 3 | 4 | 3 | 3 | cycles | transistors | schematic |
 | ota_gain | >= 78 | 86.75 | 89.45 | 82.2 | 92.11 | dB | transistors | schematic |
-| loop_pm | >= 60 | 79.19 | 78.74 | 80.14 | 77.11 | deg | transistors | schematic |
-| boost_pm | >= 45 | 56.28 | 52.79 | 62.53 | 47.37 | deg | transistors | schematic |
-| cm_pm | >= 45 | 88.99 | 88.36 | 86.77 | 89.5 | deg | transistors | schematic |
+| loop_pm | >= 60 | 79.18 | 78.73 | 80.13 | 77.1 | deg | transistors | schematic |
+| boost_pm | >= 45 | 56.31 | 52.82 | 62.56 | 47.39 | deg | transistors | schematic |
+| cm_pm | >= 45 | 89 | 88.36 | 86.77 | 89.51 | deg | transistors | schematic |
 | boost_speed | >= 1.0 | 1.276 | 1.314 | 1.27 | 1.258 | ratio | transistors | schematic |
 | ota_gain_slow_stretch (stretch) | >= 85 |  | 89.45 | 82.2 |  | dB | transistors | schematic |
 | threshold_offset | <= 60 |  | 41 (40 samples) |  |  | mV | transistors | schematic |
-| residue_range | <= 500 |  | 334.1 (40 samples) |  |  | mV | transistors | schematic |
-| sfdr | >= 66 | 88.16 | 79.51 | 84.52 | 91.97 | dB | transistors | schematic |
-| model_agreement | <= 0.3 | 0.05352 |  |  |  | mV | model and transistors | schematic |
-| model_sndr | >= 58 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model | schematic |
-| model_sndr_stretch (stretch) | >= 60 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model | schematic |
+| residue_range | <= 500 |  | 333.3 (40 samples) |  |  | mV | transistors | schematic |
+| sfdr | >= 66 | 88.1 | 79.54 | 84.91 | 91.71 | dB | transistors | schematic |
+| model_agreement | <= 0.3 | 0.05817 |  |  |  | mV | model and transistors | schematic |
+| model_sndr | >= 58 | 60.33 | 60.75 | 60.14 | 60.45 | dB | model | schematic |
+| model_sndr_stretch (stretch) | >= 60 | 60.33 | 60.75 | 60.14 | 60.45 | dB | model | schematic |
 | logic_bench | <= 0 | 0 |  |  |  | failures | RTL | configured |
 | logic_reset | <= 0 | 0 |  |  |  | outputs | RTL | configured |
 | flow_period | <= 50 | 50 |  |  |  | ns | RTL | configured |
@@ -85,7 +85,7 @@ row holds, ota_gain at ff, 1.08 V, 85 C with bcs passives included (80.74 dB).
 
 The residue at typical: the residue bench's 13 sweep points on transistors, the model's residue at the
 same inputs (`model_fit`) and 2 Vin - D Vref, with the transistors' error against the 1.0 mV row and
-the model's difference from them (CI run of 384d1d3, drawn cells extracted; `make plots`,
+the model's difference from them (CI run of d2dde97, drawn cells extracted; `make plots`,
 `doc/plots/plots.py`).
 
 ## Layout
@@ -124,27 +124,25 @@ LVS and the drawn comparator's own threshold row.
 
 ## Measures
 
-- CI (clean clone of 384d1d3, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/shira.toml` (22 of
-  22 rows, 3 of 3 planted faults), `signoff/ota.toml` and `signoff/comp.toml`, 1219 s of wall time and
-  6,505 core-seconds (user and system time of every process of `.ci/run`), which `.ci/run` prints as
-  28.6 mean residue runs (the five residue runs of the same CI took 227 core-seconds each on
-  average), within the budget of 30. The clean-clone CI of f2f65e0, the latest commit with code in
-  it, gave the same `values.csv` and model parameters in 1046 s and 5,629 core-seconds, 22.7 mean
-  residue runs. Those of 16dd71c and 020b9ef, with the same simulations but for the model bench's
-  comparator deck, gave the same `values.csv` in 1073 s and 982 s, 23.8 and 24.2 mean residue runs:
-  the multiple moves by a sixth from run to run with the machine's load.
-- Core-seconds by bench in that run: mismatch 2,285 (40 samples, 57 a sample), tone 1,567, residue
-  1,137 (four corners and the comparator fault's rerun), model 667 (four corners and the model
-  fault's four), model_fit 296, startup 135, the drawn comparator's `comp` bench 110, loop 64, the
-  drawn OTA core's `ota` bench 64, flow 77, logic 2.
+- CI (clean clone of d2dde97, empty HOME, 8 cores): `SIGNOFF PASS` for `signoff/shira.toml` (22 of
+  22 rows, 3 of 3 planted faults), `signoff/ota.toml` and `signoff/comp.toml`, 1066 s of wall time and
+  5,816 core-seconds (user and system time of every process of `.ci/run`), which `.ci/run` prints as
+  24.8 mean residue runs (the five residue runs of the same CI took 234 core-seconds each on
+  average), within the budget of 30. The clean-clone CIs of the earlier commits 384d1d3, f2f65e0,
+  16dd71c and 020b9ef came to 28.6, 22.7, 23.8 and 24.2 mean residue runs: the multiple moves by a
+  sixth from run to run with the machine's load.
+- Core-seconds by bench in that run: mismatch 1,895 (40 samples, 47 a sample), tone 1,267, residue
+  1,171 (four corners and the comparator fault's rerun), model 585 (four corners and the model
+  fault's four), model_fit 253, startup 173, the drawn comparator's `comp` bench 123, loop 101, the
+  drawn OTA core's `ota` bench 73, flow 66, logic 2.
 - Model parameters (`model` bench, block decks on the stage's netlist; typical, slow, slow_hot, fast):
   eps 1.56e-4, 1.11e-4, 2.45e-4, 0.94e-4; tau 1.41, 1.60, 1.86, 1.12 ns; slew 0.188, 0.180, 0.154,
   0.230 V/ns; comparator offsets -7.5/+5.5, -3.5/+2.5, -5.5/+3.5, -7.5/+4.5 mV; residue offset -0.015,
-  0.047, -0.015, -0.009 mV; sampled noise 386, 325, 410, 367 uV rms at the residue (a `.noise`
-  estimate: 180 uV from the sampling network and 341 uV from the amplify phase at typical); sndr_db
-  60.33, 60.75, 60.15, 60.45 (sfdr 84.4, 84.1, 83.7, 84.6 dB).
-- `model_fit` at typical: 0.054 mV at the read instant; at 28, 31 and 35 ns of the conversion the model
-  misses the transistors by 180, 19.1 and 1.14 mV (an ideal model by 257, 28.3 and 1.77), because the
+  0.047, -0.015, -0.009 mV; sampled noise 385.6, 325.4, 410.5, 366.6 uV rms at the residue (a
+  `.noise` estimate: 180 uV from the sampling network and 341 uV from the amplify phase at typical);
+  sndr_db 60.33, 60.75, 60.14, 60.45 (sfdr 84.4, 84.1, 83.7, 84.6 dB).
+- `model_fit` at typical: 0.058 mV at the read instant; at 28, 31 and 35 ns of the conversion the model
+  misses the transistors by 180, 19.0 and 1.13 mV (an ideal model by 257, 28.2 and 1.76), because the
   next stage's held sample pulls the output toward the previous residue at the start of p2 and the
   model starts from 0 (`doc/design-notes.md`).
 - Logic: 0 failures in 18,369 checked samples (ideal model, and comparator offsets of +-50 mV both

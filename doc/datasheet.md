@@ -36,7 +36,7 @@ are drawn, and every other block is a hand-written schematic.
 
 The benches drive each reference through 50 ohm with 20 pF of decoupling, and each phase through 50
 ohm with 100 ps edges. The power figures are from the residue bench (vdd alone, over the 26 sweep
-conversions, CI run of 384d1d3) and exclude the references and the bias current. Only the typical
+conversions, CI run of d2dde97) and exclude the references and the bias current. Only the typical
 figure is a row.
 
 ## Timing
@@ -68,7 +68,7 @@ Each row of `signoff/shira.limits.toml`, the project's own switch_stress row, an
 corner. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot
 (ss, 1.08 V, 85 C, wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
-Every row comes from the CI run of 384d1d3 (clean clone, 8 cores, `signoff run` on
+Every row comes from the CI run of d2dde97 (clean clone, 8 cores, `signoff run` on
 `signoff/shira.toml`, `signoff/ota.toml` and `signoff/comp.toml`, their `spec/values.csv`), which
 ended without an error and with `SIGNOFF PASS` for all three. The transistor rows' netlist is the
 drawn cells (the OTA with its four boosters, the CMFB, the MDAC network and the comparators)
@@ -84,23 +84,23 @@ flow.
 
 | row | limit | typical | slow | slow_hot | fast | unit | source |
 |---|---|---|---|---|---|---|---|
-| residue_error | <= 1.0 | 0.1 | 0.179 | 0.117 | 0.138 | mV | drawn cells extracted |
+| residue_error | <= 1.0 | 0.097 | 0.178 | 0.118 | 0.14 | mV | drawn cells extracted |
 | function_typical | <= 0 | 0 |  |  |  | points | drawn cells extracted |
 | function | <= 0 | 0 | 0 | 0 | 0 | points | drawn cells extracted |
 | power | <= 4.0 | 1.684 |  |  |  | mW | drawn cells extracted |
 | startup | <= 20 | 3 | 4 | 3 | 3 | cycles | drawn cells extracted |
 | ota_gain | >= 78 | 86.75 | 89.45 | 82.2 | 92.11 | dB | drawn cells extracted |
-| loop_pm | >= 60 | 79.19 | 78.74 | 80.14 | 77.11 | deg | drawn cells extracted |
-| boost_pm | >= 45 | 56.28 | 52.79 | 62.53 | 47.37 | deg | drawn cells extracted |
-| cm_pm | >= 45 | 88.99 | 88.36 | 86.77 | 89.5 | deg | drawn cells extracted |
+| loop_pm | >= 60 | 79.18 | 78.73 | 80.13 | 77.1 | deg | drawn cells extracted |
+| boost_pm | >= 45 | 56.31 | 52.82 | 62.56 | 47.39 | deg | drawn cells extracted |
+| cm_pm | >= 45 | 89 | 88.36 | 86.77 | 89.51 | deg | drawn cells extracted |
 | boost_speed | >= 1.0 | 1.276 | 1.314 | 1.27 | 1.258 | ratio | drawn cells extracted |
 | ota_gain_slow_stretch (stretch) | >= 85 |  | 89.45 | 82.2, unmet |  | dB | drawn cells extracted |
 | threshold_offset | <= 60 |  | 41 |  |  | mV | drawn cells extracted |
-| residue_range | <= 500 |  | 334.1 |  |  | mV | drawn cells extracted |
-| sfdr | >= 66 | 88.16 | 79.51 | 84.52 | 91.97 | dB | drawn cells extracted |
-| model_agreement | <= 0.3 | 0.05352 |  |  |  | mV | model against transistors |
-| model_sndr | >= 58 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model |
-| model_sndr_stretch (stretch) | >= 60 | 60.33 | 60.75 | 60.15 | 60.45 | dB | model |
+| residue_range | <= 500 |  | 333.3 |  |  | mV | drawn cells extracted |
+| sfdr | >= 66 | 88.1 | 79.54 | 84.91 | 91.71 | dB | drawn cells extracted |
+| model_agreement | <= 0.3 | 0.05817 |  |  |  | mV | model against transistors |
+| model_sndr | >= 58 | 60.33 | 60.75 | 60.14 | 60.45 | dB | model |
+| model_sndr_stretch (stretch) | >= 60 | 60.33 | 60.75 | 60.14 | 60.45 | dB | model |
 | logic_bench | <= 0 | 0 |  |  |  | failures | model and RTL |
 | logic_reset | <= 0 | 0 |  |  |  | outputs | RTL |
 | flow_period | <= 50 | 50 (20 MHz) |  |  |  | ns | routed logic |
@@ -117,8 +117,8 @@ Notes on the table:
 - The SNDR is taken over 4096 coherent samples of a 9.37988 MHz full-scale tone with an ideal 9-bit
   back-end and the correction RTL.
 - model_agreement is the worst of the 13 sweep points at the read instant. At 28, 31 and 35 ns of the
-  conversion the model misses the transistors by 180, 19.1 and 1.14 mV (an ideal model by 257, 28.3
-  and 1.77 mV): at the start of p2 the next stage's held sample pulls the output toward the previous
+  conversion the model misses the transistors by 180, 19.0 and 1.13 mV (an ideal model by 257, 28.2
+  and 1.76 mV): at the start of p2 the next stage's held sample pulls the output toward the previous
   residue, and the model starts from 0.
 - logic_bench checked 18,369 samples. The flow row's slacks are the worst of its slow and fast
   corners with a 5% derate, and the routed logic has 2313.4 um2 of cells. The flow ran at 20 MHz, the
@@ -134,7 +134,7 @@ and 0.043 mV at typical, slow, slow_hot and fast; swing_gain_db 86.0, 88.5, 79.0
 
 ## Model parameters
 
-The real-number model takes these from block simulations at each corner (CI run of 384d1d3). The
+The real-number model takes these from block simulations at each corner (CI run of d2dde97). The
 sampled noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
@@ -146,11 +146,11 @@ devices are silent in transient.
 | off_hi | -7.5 | -3.5 | -5.5 | -7.5 | mV |
 | off_lo | +5.5 | +2.5 | +3.5 | +4.5 | mV |
 | v_os | -0.015 | 0.047 | -0.015 | -0.009 | mV |
-| sampled noise (`.noise` estimate) | 385.5 | 325.3 | 410.4 | 366.5 | uV rms |
-| sfdr_db of the model run | 84.35 | 84.09 | 83.69 | 84.64 | dB |
+| sampled noise (`.noise` estimate) | 385.6 | 325.4 | 410.5 | 366.6 | uV rms |
+| sfdr_db of the model run | 84.35 | 84.09 | 83.72 | 84.64 | dB |
 | enob of the model run | 9.73 | 9.80 | 9.70 | 9.75 | bits |
 
-At typical the noise is 180 uV rms from the sampling network and 340.9 uV from the amplify phase.
+At typical the noise is 180 uV rms from the sampling network and 341.0 uV from the amplify phase.
 
 ## Unmet and open
 
@@ -166,9 +166,9 @@ These items stand in `signoff/pending`.
 
 ## Plots
 
-Each plot below was made from the CI run of 384d1d3 by
+Each plot below was made from the CI run of d2dde97 by
 
-    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of 384d1d3"
+    python3 doc/plots/plots.py CLONE/build/signoff/shira doc/ --run "CI run of d2dde97"
 
 where CLONE is the clean clone that CI ran in. The generator reads the benches' logs with the readers of the post
 scripts in `benches/post/`, and it needs matplotlib.
@@ -183,7 +183,7 @@ residue_error and the model's difference from the transistors.
 ![Tone spectrum at typical](tone_spectrum_typical.png)
 
 `doc/tone_spectrum_typical.png` shows the spectrum of the 32 held samples (Vres + D Vref)/2 of the
-tone bench at typical and their SFDR of 88.2 dB (drawn cells extracted). The record holds 15 periods of
+tone bench at typical and their SFDR of 88.1 dB (drawn cells extracted). The record holds 15 periods of
 9.375 MHz.
 
 ![Mismatch thresholds](mismatch_thresholds.png)
