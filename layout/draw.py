@@ -299,28 +299,24 @@ def tied_rows(d, specs, x0, top, above, strap=SD_STRAP):
     """NMOS rows from the top down, 0.6 um apart, with a ptap1 strip between two rows wherever a part of a
     diffusion would otherwise lie more than LU_B from every strip. A run of rows between two strips is
     within reach of both when the strips are at most 2 LU_B apart; above is the lower edge of the strip
-    over the first row (None: there is none, and the first run has only the strip below it).
+    over the first row, or None where there is none.
     Returns the rows and the lower edges of the strips drawn between them."""
-    rows, ties, y, ceiling, run_top = [], [], top, above, None
+    rows, ties, ceiling = [], [], above
+
+    def reach(row):
+        return ceiling - (row.bottom() - 0.6)  # to the top of the strip that would close the run under row
+
     for spec in specs:
-        for attempt in range(2):
-            row = stack(d, [spec], x0, y, strap=strap)[0]
-            strip_top = row.bottom() - 0.6  # the strip that would close the run under this row
-            if ceiling is None:
-                highest = row.y + row.finger if run_top is None else run_top
-                fits = highest - strip_top <= LU_B
-            else:
-                fits = ceiling - strip_top <= 2 * LU_B
-            if fits:
-                break
-            if attempt or not rows:
-                raise ValueError(f"a {row.finger} um row does not fit between two ptap1 strips (LU.b)")
+        row = stack(d, [spec], x0, rows[-1].bottom() - 0.6 if rows else top, strap=strap)[0]
+        if ceiling is None:
+            ceiling = row.y + row.finger + LU_B  # no strip above: the run has only the one below
+        if reach(row) > 2 * LU_B and rows:
             ties.append(snap(rows[-1].bottom() - 1.6))
-            ceiling, y = ties[-1], ties[-1] - 0.6
-        if ceiling is None and run_top is None:
-            run_top = row.y + row.finger  # the highest diffusion of a run with no strip above
+            ceiling = ties[-1]
+            row = stack(d, [spec], x0, ceiling - 0.6, strap=strap)[0]
+        if reach(row) > 2 * LU_B:
+            raise ValueError(f"a {row.finger} um row does not fit between two ptap1 strips (LU.b)")
         rows.append(row)
-        y = row.bottom() - 0.6
     return rows, ties
 
 
