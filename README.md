@@ -128,7 +128,8 @@ LVS and the drawn comparator's own threshold row.
   22 rows, 3 of 3 planted faults), `signoff/ota.toml` and `signoff/comp.toml`, 1066 s of wall time and
   5,816 core-seconds (user and system time of every process of `.ci/run`), which `.ci/run` prints as
   24.8 mean residue runs (the five residue runs of the same CI took 234 core-seconds each on
-  average), within the budget of 30. The clean-clone CIs of the earlier commits 384d1d3, f2f65e0,
+  average), within the budget of 30. The clean-clone CI of 2b15156, with the same GDS, gave the same
+  `values.csv` for all three configurations in 1083 s and 5,881 core-seconds, 27.0 mean residue runs. The clean-clone CIs of the earlier commits 384d1d3, f2f65e0,
   16dd71c and 020b9ef came to 28.6, 22.7, 23.8 and 24.2 mean residue runs: the multiple moves by a
   sixth from run to run with the machine's load.
 - Core-seconds by bench in that run: mismatch 1,895 (40 samples, 47 a sample), tone 1,267, residue
